@@ -2,8 +2,9 @@
 `timescale 1ns / 1ps
 
 module conv_ctrl #(
-    parameter int HOLD_PERIODS = 64,  // integrator reset after reset, mode change or overload
-    parameter int OVERLOAD_RUN = 64   // equal bits in a row that flag an overload
+    parameter int HOLD_PERIODS = 64,    // integrator reset after reset, mode change or overload
+    parameter int OVERLOAD_RUN_A = 32,  // equal bits in a row that flag an overload in range A
+    parameter int OVERLOAD_RUN_B = 12   // the same in range B
 ) (
     input  logic clk,        // 32 MHz
     input  logic rst_n,      // asynchronous assert, synchronous release
@@ -20,7 +21,7 @@ module conv_ctrl #(
 );
 
   localparam int HOLD_WIDTH = $clog2(HOLD_PERIODS + 1);
-  localparam int RUN_WIDTH = $clog2(OVERLOAD_RUN + 1);
+  localparam int RUN_WIDTH = $clog2((OVERLOAD_RUN_A > OVERLOAD_RUN_B ? OVERLOAD_RUN_A : OVERLOAD_RUN_B) + 1);
 
   // RESET SYNCHRONISER
   logic [1:0] reset_pipe;
@@ -59,6 +60,7 @@ module conv_ctrl #(
   // range B gate close (count 1) and the strobe (count 31).
   logic                  range_mode, alt_mode, modes_loaded;
   logic                  mode_change, overload_trip, hold_start, take_bit, emit_bit, next_bit;
+  logic [ RUN_WIDTH-1:0] run_limit;
   logic [HOLD_WIDTH-1:0] hold_count;
   logic [ RUN_WIDTH-1:0] run_length;
 
@@ -66,7 +68,10 @@ module conv_ctrl #(
   assign mode_change   = modes_loaded && ((range_pipe[1] != range_mode) || (alt_pipe[1] != alt_mode));
   assign next_bit      = alt_mode ? ~bit_out : comp;
   assign take_bit      = !int_rst && !mode_change;
-  assign overload_trip = take_bit && (next_bit == bit_out) && (run_length == RUN_WIDTH'(OVERLOAD_RUN - 1));
+  // Range B trips after a short run, while the integrator still holds the
+  // electrode: at +300 nA its output climbs about 28 mV a period.
+  assign run_limit     = range_mode ? RUN_WIDTH'(OVERLOAD_RUN_B - 1) : RUN_WIDTH'(OVERLOAD_RUN_A - 1);
+  assign overload_trip = take_bit && (next_bit == bit_out) && (run_length == run_limit);
   assign hold_start    = mode_change || overload_trip;
   assign emit_bit      = take_bit && !overload_trip;
 

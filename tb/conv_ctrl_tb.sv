@@ -79,6 +79,24 @@ module conv_ctrl_tb;
     was_int_rst = int_rst;
   end
 
+  // RUN OF EQUAL BITS
+  int   equal_run = 0;
+  logic last_bit = 1'b0;
+
+  always @(posedge clk) begin
+    #1;
+    if (int_rst) equal_run = 0;
+    else if (bit_valid) begin
+      equal_run = (equal_run != 0 && bit_out == last_bit) ? equal_run + 1 : 1;
+      last_bit  = bit_out;
+    end
+  end
+
+  task automatic check_overload_run(input int expected, input string name);
+    @(posedge overload);
+    if (equal_run != expected) fail($sformatf("%s: overload after %0d equal bits, %0d expected", name, equal_run, expected));
+  endtask
+
   // MEASUREMENT HELPERS
   task automatic wait_conversion_start;
     @(negedge int_rst);
@@ -137,6 +155,8 @@ module conv_ctrl_tb;
     @(posedge bit_valid);
     check_conversion(5.0, 18.75, "range B +5");
     check_conversion(-12.0, 18.75, "range B -12");
+    check_conversion(15.0, 18.75, "range B +15");
+    if (overload) fail("overload in range B");
 
     // forced alternating feedback ignores the comparator
     input_na = 15.0;
@@ -153,9 +173,9 @@ module conv_ctrl_tb;
     alt_test = 1'b0;
     count_hold(periods);
 
-    // overload in range B above full scale
+    // overload in range B above full scale, one bit short of the run
     input_na = 40.0;
-    @(posedge overload);
+    check_overload_run(dut.OVERLOAD_RUN_B - 1, "range B");
     if (!int_rst) begin
       @(posedge clk);
       #1 if (!int_rst) fail("overload without integrator reset");
@@ -171,6 +191,15 @@ module conv_ctrl_tb;
     @(posedge bit_valid);
     check_conversion(100.0, 600.0, "range A after overload");
     if (!overload) fail("overload cleared before reset");
+
+    // range A above full scale, after a reset that clears the flag
+    @(negedge clk) rst_n = 1'b0;
+    #200 rst_n = 1'b1;
+    input_na = 700.0;
+    count_hold(periods);
+    check_overload_run(dut.OVERLOAD_RUN_A - 1, "range A");
+    count_hold(periods);
+    input_na = 100.0;
 
     // reset clears overload and restarts the hold
     @(negedge clk) rst_n = 1'b0;
