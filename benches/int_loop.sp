@@ -32,6 +32,16 @@ rctr inr midr 20meg
 rsr midr ce 5k
 ccompr outr 0 50f
 
+* RESET WITH 1 KOHM SOLUTION RESISTANCE
+ibiasl vdda ibl 1u
+xlow vdda 0 ref sensel inl outl high ibl integrator_core
+vloopl sensel inl dc 0 ac 1
+iloopl 0 inl dc 0 ac 0
+cdll inl midl 500p
+rctl inl midl 20meg
+rsl midl ce 1k
+ccompl outl 0 50f
+
 * WHOLE CELL
 vddaf vddaf 0 {vdd}
 ibiasf vdda ibf 1u
@@ -52,10 +62,14 @@ let vxc = v(inc)
 let vyc = v(sensec)
 let vxr = v(inr)
 let vyr = v(senser)
+let vxl = v(inl)
+let vyl = v(sensel)
 alter vloopc acmag=0
 alter vloopr acmag=0
+alter vloopl acmag=0
 alter iloopc acmag=1
 alter iloopr acmag=1
+alter iloopl acmag=1
 ac dec 40 1 100meg
 
 * CONVERTING LOOP
@@ -85,6 +99,20 @@ let pmr = 180+phr
 let ugr = fcr/1000
 echo "phase_margin_deg = $&pmr"
 echo "unity_gain_khz = $&ugr"
+
+* RESET LOOP WITH 1 KOHM
+let tvl = -ac1.vxl/ac1.vyl
+let il2 = -i(vloopl)
+let til = (1-il2)/il2
+let tl = (tvl*til-1)/(tvl+til+2)
+let magl = abs(tl)
+let phasel = 180/pi*cph(tl)
+meas ac fcl when magl=1 fall=1
+meas ac phl find phasel at=fcl
+let pml = 180+phl
+let ugl = fcl/1000
+echo "reset_low_rs_pm_deg = $&pml"
+echo "reset_low_rs_unity_khz = $&ugl"
 
 * RESET SHIFT AT 600 NA
 dc ishift -600n 600n 1200n

@@ -20,19 +20,61 @@ xloadm stage1 load vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 as=4.64 ad=4.
 xdrive out stage1 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=96 l=4 as=27.84 ad=27.84 ps=192.58 pd=192.58 ; 6x the load, so no systematic offset
 xsink out ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=2 as=13.92 ad=13.92 ps=96.58 pd=96.58 ; 12 uA, saturated down to 0.2 V
 xzero stage1 comp vss sky130_fd_pr__res_high_po w=1 l=20 ; about 1/gm of xdrive
-xmiller comp out sky130_fd_pr__cap_mim_m3_1 w=37.4 l=37.4 ; 2.8 pF, GBW near 2 MHz
+xmiller comp out sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1.0 pF, GBW near 5 MHz for the reset loop at 1 kohm
 
-* FEEDBACK CAPACITOR AND RESET
+* FEEDBACK CAPACITOR
 xfeedback in out sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7 ; 10 pF, 2.4 pC in 0.24 V
-xresetp out rstb in vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; 3.3 kohm with xresetn, 20 fC left at 600 nA
-xresetn out rst in vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; opposite injection, some conduction at 2 V
-xinvp rstb rst vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; minimum inverter
-xinvn rstb rst vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; minimum inverter
+
+* RESET PATH
+* The reset empties the capacitor through 285 kohm and shorts the first
+* 230 kohm about 25 us later. A switch straight across the capacitor moves
+* the output faster than the amplifier can follow, and the electrode takes
+* the error. Each step keeps the discharge current near 2 uA, also with
+* 550 nA flowing, and leaves 55 kohm in series (0.3 pC on the capacitor at
+* 500 nA when the reset opens).
+xslow out step vss sky130_fd_pr__res_high_po_0p35 l=230 ; 230 kohm
+xfinal step path vss sky130_fd_pr__res_high_po_0p35 l=55 ; 55 kohm
+xresetp path gate_b in vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; on the input side, so the bypass injects into out
+xbypassp out late_b step vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; 8 kohm against 230 kohm
+xbypassn out late step vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; helps below 2 V
+
+* SLOW GATE DRIVE
+* A 250 nA copy of ib pulls the switch gate down over about 1.5 us, so the
+* switch turns on over hundreds of ns and the charge on its far node reaches
+* the electrode slowly enough for the amplifier. The switch is a PMOS alone
+* because an NMOS beside it would turn on at once at the inverter's threshold.
+xgatebp gate_b rst vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xgatebn gate_b rst starve vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xgatestarve starve ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; a quarter of xbias
+xgatecap gate_b vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 100 fF, sets the ramp
+xgatep gate gate_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xgaten gate gate_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* SECOND STEP DELAY
+* A 100 nA copy of ib discharges 1.1 pF from vdda while the reset is held.
+* The end of the reset recharges it at once, so a new reset always starts
+* with the slow step.
+xprecharge delay gate vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdelayswitch delay gate sink vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdelaysink sink ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=5 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; a tenth of xbias
+xdelaycap delay vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23 ; 1.1 pF, 25 us at 100 nA to the trip point
+xlatep late delay vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=10 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; little current through the slow crossing
+xlaten late delay vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xlatebp late_b late vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xlatebn late_b late vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * WIRE LOADS
 cw_tail tail vss 3f
 cw_load load vss 3f
 cw_stage1 stage1 vss 4f
 cw_comp comp vss 2f
-cw_rstb rstb vss 3f
+cw_gate gate vss 3f
+cw_gate_b gate_b vss 3f
+cw_step step vss 3f
+cw_path path vss 2f
+cw_starve starve vss 2f
+cw_sink sink vss 2f
+cw_delay delay vss 2f
+cw_late late vss 3f
+cw_late_b late_b vss 3f
 .ends
