@@ -42,7 +42,7 @@ xcf_probe probe 0 sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
 .control
 save v(we_pos_idle) v(ref_pos_idle) v(out_pos_idle) v(we_neg_idle) v(ref_neg_idle) v(out_neg_idle)
 + v(we_pos_flow) v(ref_pos_flow) v(out_pos_flow) v(we_neg_flow) v(ref_neg_flow) v(out_neg_flow) i(vprobe)
-tran 10n 90u 0 20n
+tran 5n 90u 0 5n
 let error_pos_idle = 1000*(v(we_pos_idle) - v(ref_pos_idle))
 let error_neg_idle = 1000*(v(we_neg_idle) - v(ref_neg_idle))
 let error_pos_flow = 1000*(v(we_pos_flow) - v(ref_pos_flow))
