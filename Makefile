@@ -2,12 +2,14 @@ PYTHON ?= python3
 IVERILOG ?= iverilog
 VVP ?= vvp
 SIGNOFF ?= signoff
+MAGIC ?= magic
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 RTL := rtl/conv_ctrl.sv
 
-.PHONY: all rtl logic-bench unit demo signoff test clean
+.PHONY: all rtl logic-bench unit demo signoff test layout clean
 
 all: rtl
 
@@ -23,6 +25,9 @@ build/conv_ctrl_tb.vvp: $(RTL) tb/conv_ctrl_tb.sv
 
 logic-bench: build/conv_ctrl_tb.vvp
 	$(VVP) -n $<
+
+layout:
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
 
 unit:
 	$(PYTHON) -m pytest -q tests

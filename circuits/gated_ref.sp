@@ -56,14 +56,4 @@ xp_snk_dump dump snk_gate snk_d vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0
 xls_src vdda dvdd vss src_en src_en_b src_gate src_gate_b level_shift
 xls_snk vdda dvdd vss snk_en snk_en_b snk_gate snk_gate_b level_shift
 
-* WIRE LOADS
-cw_nref_g nref_g vss 5f
-cw_pref_g pref_g vss 5f
-cw_pcas pcas vss 5f
-cw_snk_d snk_d vss 5f
-cw_src_d src_d vss 5f
-cw_src_gate src_gate vss 5f
-cw_src_gate_b src_gate_b vss 5f
-cw_snk_gate snk_gate vss 5f
-cw_snk_gate_b snk_gate_b vss 5f
 .ends

@@ -15,7 +15,4 @@ xp_out out out_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 as=0.12 ad=0.
 xc_out out vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; 18 fF, about twice the node
 xc_out_b vdda out_b sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; mirror of xc_out
 
-* WIRE LOADS
-cw_out out vss 3f
-cw_out_b out_b vss 3f
 .ends
