@@ -95,9 +95,10 @@ proc check_drc {cell} {
 # BLOCKS
 drc off
 source [file join $root layout level_shift.tcl]
+source [file join $root layout gated_ref.tcl]
 
 # OUTPUT
-foreach cell {level_shift} {
+foreach cell {level_shift gated_ref} {
     drc on
     check_drc $cell
     load $cell
