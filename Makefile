@@ -3,13 +3,14 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 SIGNOFF ?= signoff
 MAGIC ?= magic
+PYTHON_EXE ?= python3
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 RTL := rtl/conv_ctrl.sv
 
-.PHONY: all rtl logic-bench unit demo signoff test layout clean
+.PHONY: all rtl logic-bench unit demo signoff test layout layout-png clean
 
 all: rtl
 
@@ -28,6 +29,9 @@ logic-bench: build/conv_ctrl_tb.vvp
 
 layout:
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
+
+layout-png: layout
+	$(PYTHON_EXE) layout/render.py build/layout/gated_ref.gds doc/gated_ref_layout.png
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -36,6 +36,7 @@ proc via {kind x y} {
         via1 { set cut 0.26; set below metal1; set above metal2; set metal 0.38; set type via1 }
         via2 { set cut 0.32; set below metal2; set above metal3; set metal 0.47; set type via2 }
         via3 { set cut 0.32; set below metal3; set above metal4; set metal 0.5; set type via3 }
+        via4 { set cut 1.18; set below metal4; set above metal5; set metal 1.6; set type via4 }
     }
     set half [expr {$metal / 2.0}]
     rect $below [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
@@ -46,7 +47,7 @@ proc via {kind x y} {
 
 # Vias from one metal up to another at one point, for example stack 1 3.
 proc stack {x y from to} {
-    set kinds {mcon via1 via2 via3}
+    set kinds {mcon via1 via2 via3 via4}
     for {set level $from} {$level < $to} {incr level} {
         via [lindex $kinds $level] $x $y
     }
@@ -97,12 +98,57 @@ drc off
 source [file join $root layout level_shift.tcl]
 source [file join $root layout gated_ref.tcl]
 
+# CORE
+# One row on shared rails: the gated reference, room for the integrator, the
+# two control level shifters and room for the comparator.
+load core
+set core_width 480.0
+set core_height 115.0
+set room(integrator) {190.0 2.0 360.0 112.6}
+set room(comparator) {407.0 2.0 480.0 112.6}
+
+box values 0um 0um 0um 0um
+getcell gated_ref
+identify xgated_ref
+foreach {name x} {xls_reset 365.0 xls_strobe 383.6} {
+    box values [um $x] 0um [um $x] 0um
+    getcell level_shift
+    identify $name
+}
+
+rect metal3 0 0 $core_width 2.0
+rect metal3 0 112.6 $core_width $core_height
+rect metal3 365.0 17.0 $core_width 18.2
+rect metal3 365.0 18.8 404.5 20.0
+rect metal2 403.5 19.0 404.5 114.0
+via via2 404.0 19.4
+via via2 404.0 113.8
+
+# The dvdd jumper crosses the integrator's room on metal5, which blocks keep free.
+stack 184.5 17.6 3 5
+stack 365.5 17.6 3 5
+hwire metal5 17.6 184.5 365.5 1.6
+
+# Stubs for the integrator's input
+rect metal3 185.0 34.55 190.0 35.05
+rect metal3 185.0 35.45 190.0 35.95
+
+pin vdda metal3 0 112.6 2.0 $core_height
+pin dvdd metal3 [expr {$core_width - 1.0}] 17.0 $core_width 18.2
+pin vss metal3 0 0 2.0 2.0
+pin vdump metal3 189.0 35.45 190.0 35.95
+pin we metal3 189.0 34.55 190.0 35.05
+pin iref metal3 0 49.95 1.0 50.45
+foreach {name x} {gate_src 149.0 gate_src_b 157.9 gate_snk 167.6 gate_snk_b 176.5 \
+                  strobe 384.6 strobe_b 393.5 int_rst 374.9 int_rst_b 366.0} {
+    pin $name metal2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] 0.5
+}
+
 # OUTPUT
-foreach cell {level_shift gated_ref} {
-    drc on
+drc on
+foreach cell {level_shift gated_ref core} {
     check_drc $cell
     load $cell
-    save $cell
     gds write $cell
 }
 cellname delete (UNNAMED)

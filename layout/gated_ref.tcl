@@ -355,8 +355,9 @@ lappend route_x(iref) 0.0
 lappend route_x(out) $width
 lappend route_x(dump) $width
 foreach net [array names route_x] {
-    hwire metal3 $route_y($net) [tcl::mathfunc::min {*}$route_x($net)] \
-        [tcl::mathfunc::max {*}$route_x($net)] 0.5
+    set left [expr {max(0.0, [tcl::mathfunc::min {*}$route_x($net)] - 0.25)}]
+    set right [expr {min($width, [tcl::mathfunc::max {*}$route_x($net)] + 0.25)}]
+    rect metal3 $left [expr {$route_y($net) - 0.25}] $right [expr {$route_y($net) + 0.25}]
 }
 
 # RAILS
