@@ -122,38 +122,6 @@ proc track_y {layout key} {
     return [lindex [dict get $layout $key] 0]
 }
 
-# Tap strip across a group, joined to its ring at both ends.
-proc tap_strip {type x1 x2 y} {
-    set diff [expr {$type eq "p" ? "mvpsubdiff" : "mvnsubdiff"}]
-    set contact [expr {$type eq "p" ? "mvpsubdiffcont" : "mvnsubdiffcont"}]
-    rect $diff $x1 [expr {$y - 0.205}] $x2 [expr {$y + 0.205}]
-    rect $contact [expr {$x1 + 0.5}] [expr {$y - 0.085}] [expr {$x2 - 0.5}] [expr {$y + 0.085}]
-    rect locali $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
-}
-
-# Tap ring round a matched group, drawn on its centre line.
-proc tap_ring {type x1 y1 x2 y2} {
-    if {$type eq "p"} {
-        set diff mvpsubdiff; set contact mvpsubdiffcont
-    } else {
-        set diff mvnsubdiff; set contact mvnsubdiffcont
-        rect nwell [expr {$x1 - 0.9}] [expr {$y1 - 0.9}] [expr {$x2 + 0.9}] [expr {$y2 + 0.9}]
-    }
-    foreach {layer half} {diff 0.3 locali 0.2 metal1 0.225} {
-        if {$layer eq "diff"} { set layer $diff }
-        rect $layer [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y1 + $half}]
-        rect $layer [expr {$x1 - $half}] [expr {$y2 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
-        rect $layer [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x1 + $half}] [expr {$y2 + $half}]
-        rect $layer [expr {$x2 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
-    }
-    foreach layer [list $contact viali] {
-        rect $layer [expr {$x1 + 0.4}] [expr {$y1 - 0.085}] [expr {$x2 - 0.4}] [expr {$y1 + 0.085}]
-        rect $layer [expr {$x1 + 0.4}] [expr {$y2 - 0.085}] [expr {$x2 - 0.4}] [expr {$y2 + 0.085}]
-        rect $layer [expr {$x1 - 0.085}] [expr {$y1 + 0.4}] [expr {$x1 + 0.085}] [expr {$y2 - 0.4}]
-        rect $layer [expr {$x2 - 0.085}] [expr {$y1 + 0.4}] [expr {$x2 + 0.085}] [expr {$y2 - 0.4}]
-    }
-}
-
 # NMOS STACKS
 # A 4x4 Latin square of the segments of the reference (xn_ref), the sink copy
 # (xn_snk), the PMOS-reference feed (xn_pref) and the cascode-bias feed
