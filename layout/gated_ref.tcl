@@ -11,7 +11,6 @@ set height 115.0
 # down for each neighbour), and each channel one metal3 track a net. The gate
 # net of a channel lies level with the gate contacts of the row under it.
 proc matched_array {kind w l x0 y0 pitch_x pitch_y rows gate ring_left ring_right} {
-    global tracks
     set gate_offset [expr {$kind eq "nfet" ? 0.275 : 0.32}]
     set terminal [expr {$l / 2.0 + 0.145}]
     set slots {-0.9 0.9 1.8 2.7 -1.8}
@@ -100,7 +99,6 @@ proc matched_array {kind w l x0 y0 pitch_x pitch_y rows gate ring_left ring_righ
         unset net_y
     }
     vwire metal2 $gate_x [tcl::mathfunc::min {*}$gate_ys] [tcl::mathfunc::max {*}$gate_ys]
-    unset tracks
 
     set result {}
     foreach key [array names span] {
