@@ -2,12 +2,15 @@ PYTHON ?= python3
 IVERILOG ?= iverilog
 VVP ?= vvp
 SIGNOFF ?= signoff
+MAGIC ?= magic
+PYTHON_EXE ?= python3
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 RTL := rtl/conv_ctrl.sv
 
-.PHONY: all rtl logic-bench unit demo signoff test clean
+.PHONY: all rtl logic-bench unit demo signoff test layout layout-png clean
 
 all: rtl
 
@@ -23,6 +26,12 @@ build/conv_ctrl_tb.vvp: $(RTL) tb/conv_ctrl_tb.sv
 
 logic-bench: build/conv_ctrl_tb.vvp
 	$(VVP) -n $<
+
+layout:
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
+
+layout-png: layout
+	$(PYTHON_EXE) layout/render.py build/layout/gated_ref.gds doc/gated_ref_layout.png
 
 unit:
 	$(PYTHON) -m pytest -q tests
