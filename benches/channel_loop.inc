@@ -10,9 +10,9 @@ rcharge_transfer we cell_mid 20meg
 ifaradaic we_src cell_mid {faradaic_source}
 vfaradaic we we_src 0
 
+.csparam loop_stop={first_valid_time + 258*loop_period}
 .control
 save v(bit_out) v(bit_valid) v(overload) v(we) v(cell_mid) v(xchannel.int_out) i(vfaradaic) i(vvdda) i(vdvdd)
-tran 10n 330u
-linearize
+tran 10n $&loop_stop
 wrdata loop.txt v(bit_out) v(bit_valid) v(overload) v(we) v(cell_mid) v(xchannel.int_out) i(vfaradaic) i(vvdda) i(vdvdd)
 .endc

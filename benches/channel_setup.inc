@@ -1,27 +1,29 @@
 * The including deck sets range_level, alt_level (0 or 1) and clock_pulses, and
 * connects the electrode between we and ce.
+.include $ROOT/benches/timing.inc
 
 * SUPPLIES AND REFERENCES
 * The reference current has its own supply so that analog power leaves it out.
-vvdda vdda_src 0 {vdd}
+vvdda vdda_src 0 pwl 0 {vdda_ramp > 0 ? 0 : vdd} {max(vdda_ramp, 1n)} {vdd}
 rvdda vdda_src vdda 1
 vvss vss 0 0
 * The logic rail comes up 1 us after vdda, so the operating point is taken
 * with the level shifters in their power-up state (copies dumped, reset held).
-vdvdd dvdd_src 0 pwl 0 0 0.5u 0 1.5u {dvdd}
+vdvdd dvdd_src 0 pwl 0 0 {dvdd_start} 0 {dvdd_start + 1u} {dvdd}
 rdvdd dvdd_src dvdd 1
-vref_supply ref_supply 0 {vdd}
+vref_supply ref_supply 0 pwl 0 {vdda_ramp > 0 ? 0 : vdd} {max(vdda_ramp, 1n)} {vdd}
 vredox_src vredox_src 0 1.0
 rredox vredox_src vredox 1k
 iiref ref_supply iref 600n
 riref_shunt ref_supply iref 1g
 
 * LOGIC INPUTS
-vclk clk_src 0 pulse 0 {dvdd} 5n 1n 1n 14.625n 31.25n {clock_pulses}
+vclk clk_src 0 pulse 0 {dvdd} {clock_delay} 1n 1n {clock_period/2 - 1n} {clock_period} {clock_pulses}
 rclk clk_src clk 50
-vrst_n rst_n_src 0 pwl 0 0 2u 0 2.001u {dvdd}
+vrst_n rst_n_src 0 pwl 0 0 {release_time} 0 {release_time + 1n} {dvdd}
 rrst_n rst_n_src rst_n 1k
-vrange_b range_b_src 0 {range_level*dvdd}
+vrange_b range_b_src 0 pwl 0 {range_level*dvdd} {range_switch_1} {range_level*dvdd}
++ {range_switch_1 + 2n} {(1 - range_level)*dvdd} {range_switch_2} {(1 - range_level)*dvdd} {range_switch_2 + 2n} {range_level*dvdd}
 rrange_b range_b_src range_b 1k
 valt_test alt_test_src 0 {alt_level*dvdd}
 ralt_test alt_test_src alt_test 1k

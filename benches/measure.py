@@ -60,6 +60,21 @@ def window_mean(time, value, start, stop):
     return float(np.sum((v[1:] + v[:-1]) / 2 * np.diff(t)) / (stop - start))
 
 
+def largest_excursion(time, value, first_start, periods_before, periods_after):
+    """Largest distance of value from its own mean over any one loop period, on the
+    simulator's time points, for the periods around first_start."""
+    worst = 0.0
+    for index in range(-periods_before, periods_after):
+        start = first_start + index * LOOP_PERIOD_S
+        stop = start + LOOP_PERIOD_S
+        mean = window_mean(time, value, start, stop)
+        inside = (time >= start) & (time <= stop)
+        if np.count_nonzero(inside) < 2:
+            raise MeasureError(f"no time points in the period from {start:g} s")
+        worst = max(worst, float(np.max(np.abs(value[inside] - mean))))
+    return worst
+
+
 def bitstream_current_na(bits, gated_periods=32):
     """The channel's estimate I = Iref (2 N1 / N - 1) g / 32."""
     if len(bits) == 0:
@@ -67,8 +82,15 @@ def bitstream_current_na(bits, gated_periods=32):
     return IREF_NA * (2.0 * np.sum(bits) / len(bits) - 1.0) * gated_periods / 32.0
 
 
+KICK_HOLD_PERIODS = 60
+
+
 def loop_figures(table, cycles, threshold):
-    """Bitstream against the faradaic current over the first `cycles` valid bits."""
+    """Bitstream against the faradaic current over the first `cycles` valid bits.
+
+    The excursion of we is taken over the counted periods and the last
+    KICK_HOLD_PERIODS periods of the hold before them.
+    """
     starts, bits = sample_bits(table["time"], table["bit_valid"], table["bit_out"], threshold)
     if len(bits) < cycles:
         raise MeasureError(f"only {len(bits)} valid bits, {cycles} needed")
@@ -89,6 +111,7 @@ def loop_figures(table, cycles, threshold):
         "we_drift_mv": 1e3 * (we_stop - we_start),
         "int_out_min_v": float(np.min(table["int_out"][inside])),
         "int_out_max_v": float(np.max(table["int_out"][inside])),
+        "we_kick_mv": 1e3 * largest_excursion(table["time"], table["we"], start, KICK_HOLD_PERIODS, cycles),
     }
 
 
@@ -118,6 +141,9 @@ DOUBLE_LAYER_F = 500e-12
 ZERO_PERIODS = 32
 SETTLE_S = 64e-6
 LEAK_S = 32e-6
+CLOCK_S = 31.25e-9
+READ_COUNT = 15
+READ_OFFSET_S = 24e-9
 
 
 def charge_in(table, feedback_f, at):
@@ -127,24 +153,40 @@ def charge_in(table, feedback_f, at):
     return DOUBLE_LAYER_F * we - feedback_f * (out - we)
 
 
+def rising_edges(time, value, threshold):
+    high = value > threshold
+    return time[np.flatnonzero(~high[:-1] & high[1:]) + 1]
+
+
 def zero_error_figures(table, feedback_f, threshold):
     """Input-referred error of 32 periods of forced alternating feedback.
 
-    The charge is read once the gates have closed and the double layer has
-    settled, and again after a further interval. Leakage over that interval
-    gives its rate, and the leakage of the settling wait is taken out, so it
-    counts for the 32 periods alone.
+    Both charges are read at count READ_COUNT with the clock low, so strobe is
+    low and both gates are closed: the first in the period before the first
+    gate, the second once the clock, stopped at that count of the 32nd period,
+    has let the double layer settle. Leakage over a further interval gives its
+    rate, and the leakage of the settling wait is taken out, so it counts for
+    the 32 periods alone.
     """
     starts, bits = sample_bits(table["time"], table["bit_valid"], table["bit_out"], threshold)
     if len(bits) != ZERO_PERIODS:
         raise MeasureError(f"{len(bits)} gated periods, {ZERO_PERIODS} expected")
     if np.any(bits[1:] == bits[:-1]):
         raise MeasureError("the feedback did not alternate")
-    start = starts[0] - 15e-9
-    settled = starts[-1] + LOOP_PERIOD_S + SETTLE_S
+    edges = rising_edges(table["time"], table["clk"], threshold)
+    before = edges[edges <= starts[0]]
+    if before.size == 0:
+        raise MeasureError("no clock edge before the first bit_valid")
+    first_edge = before[-1]
+    last_edge = edges[-1]
+    stopped_at = (last_edge - first_edge) / CLOCK_S - (ZERO_PERIODS - 1) * 32
+    if abs(stopped_at - READ_COUNT) > 0.1:
+        raise MeasureError(f"the clock stopped at count {stopped_at:.2f} of the last gated period, {READ_COUNT} expected")
+    start = first_edge - (32 - READ_COUNT) * CLOCK_S + READ_OFFSET_S
+    settled = last_edge + READ_OFFSET_S + SETTLE_S
     later = settled + LEAK_S
-    if later > table["time"][-1]:
-        raise MeasureError("the record ends before the leakage interval")
+    if start < table["time"][0] or later > table["time"][-1]:
+        raise MeasureError("the record does not hold both readings and the leakage interval")
     window = ZERO_PERIODS * LOOP_PERIOD_S
     total = charge_in(table, feedback_f, settled) - charge_in(table, feedback_f, start)
     leak_rate = (charge_in(table, feedback_f, later) - charge_in(table, feedback_f, settled)) / LEAK_S
@@ -155,3 +197,78 @@ def zero_error_figures(table, feedback_f, threshold):
         "uncorrected_pa": -total / window * 1e12,
     }
 
+
+def first_ones(table, count, threshold):
+    """Ones among the first `count` valid bits."""
+    _, bits = sample_bits(table["time"], table["bit_valid"], table["bit_out"], threshold)
+    if len(bits) < count:
+        raise MeasureError(f"only {len(bits)} valid bits, {count} needed")
+    return int(np.sum(bits[:count]))
+
+
+CLOCK_WINDOW_S = 31.25e-9
+SEGMENT_GAP_S = 2e-6
+
+
+def high_time(time, value, threshold, start, stop):
+    """Time that value spends above threshold between start and stop, on linear interpolation."""
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+    above = v > threshold
+    total = 0.0
+    for index in range(len(t) - 1):
+        if above[index] and above[index + 1]:
+            total += t[index + 1] - t[index]
+        elif above[index] != above[index + 1]:
+            crossing = t[index] + (threshold - v[index]) / (v[index + 1] - v[index]) * (t[index + 1] - t[index])
+            total += (t[index + 1] - crossing) if above[index + 1] else (crossing - t[index])
+    return total
+
+
+def segment_figures(table, threshold, input_na, ranges):
+    """Counts and gate windows of conversion segments separated by holds.
+
+    ranges lists each segment's range ("A" or "B") in order. A period is at
+    fault when it does not start one loop period after the one before, or when
+    the copy that its bit chose is not gated for the range's window, or the
+    other copy is gated at all.
+    """
+    starts, bits = sample_bits(table["time"], table["bit_valid"], table["bit_out"], threshold)
+    if len(starts) < 2:
+        raise MeasureError("fewer than two valid bits")
+    breaks = np.flatnonzero(np.diff(starts) > SEGMENT_GAP_S) + 1
+    pieces = np.split(np.arange(len(starts)), breaks)
+    if len(pieces) != len(ranges):
+        raise MeasureError(f"{len(pieces)} segments, {len(ranges)} expected")
+    worst, faults, counts = 0.0, 0, []
+    for piece, name in zip(pieces, ranges):
+        full_scale = FULL_SCALE_NA if name == "A" else FULL_SCALE_NA / 32.0
+        ideal = len(piece) * (1.0 + input_na / full_scale) / 2.0
+        ones = int(np.sum(bits[piece]))
+        counts.append(ones)
+        worst = max(worst, abs(ones - ideal))
+        for index in piece[:-1]:
+            start, stop = starts[index], starts[index + 1]
+            if abs(stop - start - LOOP_PERIOD_S) > 2e-9:
+                faults += 1
+                continue
+            chosen, other = ("gate_src", "gate_snk") if bits[index] else ("gate_snk", "gate_src")
+            # gates move only on clock edges, so half a clock from each edge is clear of them
+            if name == "A":
+                inner = (start + CLOCK_WINDOW_S / 2, stop - CLOCK_WINDOW_S / 2)
+                opened = high_time(table["time"], table[chosen], threshold, *inner)
+                wrong = abs(opened - (inner[1] - inner[0])) > 1e-9
+                leaked = high_time(table["time"], table[other], threshold, *inner)
+            else:
+                span = (start - CLOCK_WINDOW_S / 2, stop - CLOCK_WINDOW_S / 2)
+                opened = high_time(table["time"], table[chosen], threshold, *span)
+                wrong = abs(opened - CLOCK_WINDOW_S) > 2e-9
+                leaked = high_time(table["time"], table[other], threshold, *span)
+            if wrong or leaked > 1e-9:
+                faults += 1
+    figures = {"count_error_max": worst, "period_faults": faults}
+    for number, (piece, ones) in enumerate(zip(pieces, counts), start=1):
+        figures[f"segment{number}_bits"] = len(piece)
+        figures[f"segment{number}_ones"] = ones
+    return figures

@@ -10,13 +10,15 @@ ifaradaic we cell_mid 200n
 
 .csparam vdda_level={vdd}
 .csparam dvdd_level={dvdd}
+.csparam average_from={first_valid_time + 2*loop_period}
+.csparam power_stop={first_valid_time + 32*loop_period}
 .control
 save v(bit_valid) i(vvdda) i(vdvdd)
-tran 10n 100u
+tran 10n $&power_stop
 meas tran first_valid when v(bit_valid)=0.9 rise=1
-meas tran vdda_current avg i(vvdda) from=70u to=100u
-meas tran dvdd_current avg i(vdvdd) from=70u to=100u
-let converting = first_valid lt 70e-6
+meas tran vdda_current avg i(vvdda) from=$&average_from to=$&power_stop
+meas tran dvdd_current avg i(vdvdd) from=$&average_from to=$&power_stop
+let converting = first_valid lt average_from
 let analog_uw = -vdda_current*vdda_level*1e6
 let logic_uw = -dvdd_current*dvdd_level*1e6
 echo "converting = $&converting"

@@ -6,7 +6,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import measure  # noqa: E402
 
-COLUMNS = ["bit_out", "bit_valid", "we", "int_out"]
+COLUMNS = ["clk", "bit_out", "bit_valid", "we", "int_out"]
 
 
 def feedback_capacitance(log_path):

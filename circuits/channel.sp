@@ -37,7 +37,8 @@ xdrv_int_rst int_rst_raw vss vss dvdd dvdd int_rst sky130_fd_sc_hd__buf_2
 xdrv_int_rst_b int_rst_raw vss vss dvdd dvdd int_rst_b sky130_fd_sc_hd__inv_2
 
 * WIRE LOADS
-cw_clk clk vss 20f
+* The clock pin has no lumped load. Behind a 50 ohm source it would be a 1 ps
+* pole that moves no figure but doubles the time points of a loop run.
 cw_rst_n rst_n vss 10f
 cw_range_b range_b vss 10f
 cw_alt_test alt_test vss 10f

@@ -12,7 +12,7 @@ STEP = 5e-9
 THRESHOLD = 0.9
 
 
-def synthetic_table(bits, faradaic_na, first_valid=10e-6, we_slope=0.0):
+def synthetic_table(bits, faradaic_na, first_valid=70e-6, we_slope=0.0):
     """A loop record: one bit_valid pulse of 31.25 ns per microsecond, bit_out changing with it."""
     stop = first_valid + (len(bits) + 2) * 1e-6
     time = np.arange(0.0, stop, STEP)
@@ -52,7 +52,7 @@ def test_bit_taken_from_its_own_pulse_not_the_previous_one():
     table = synthetic_table(bits, 0.0)
     starts, sampled = measure.sample_bits(table["time"], table["bit_valid"], table["bit_out"], THRESHOLD)
     assert list(sampled[:4]) == [1, 0, 1, 0]
-    assert starts[0] == pytest.approx(10e-6, abs=STEP)
+    assert starts[0] == pytest.approx(70e-6, abs=STEP)
 
 
 def test_range_b_scales_by_one_thirty_second():
@@ -101,22 +101,36 @@ def test_reads_columns_in_order(tmp_path):
     assert list(table["b"]) == [2, 4]
 
 
-def zero_table(feedback_fc, leak_pa, feedback_f=10e-12):
+CLOCK = 31.25e-9
+
+
+def zero_table(feedback_fc, leak_pa, feedback_f=10e-12, stop_count=15, strobe_fc=0.0):
     """32 alternating gates from 20 us, charge into we: a feedback error spread over the
-    window plus a steady leakage; the double layer holds we at 2 V."""
-    time = np.arange(0.0, 170e-6, 10e-9)
+    window plus a steady leakage; the double layer holds we at 2 V. The clock runs from
+    the start, with count 0 on the edge that raises each bit_valid, and stops at
+    stop_count of the last gated period. strobe_fc is a charge held on we only while
+    strobe is high (count 31)."""
+    time = np.arange(0.0, 170e-6, 2e-9)
+    first = 20e-6 + 1e-9
+    edge_times = np.arange(first - 600 * CLOCK, first + (31 * 32 + stop_count + 0.5) * CLOCK, CLOCK)
+    clk = np.zeros_like(time)
+    for edge in edge_times:
+        clk[(time >= edge) & (time < edge + CLOCK / 2)] = 1.8
     valid = np.zeros_like(time)
     bit = np.zeros_like(time)
-    first = 20e-6
-    for index in range(32):
+    strobe = np.zeros_like(time)
+    for index in range(33):
         start = first + index * 1e-6
-        valid[(time >= start) & (time < start + 31.25e-9)] = 1.8
-        bit[time >= start] = 1.8 * (index % 2)
+        if index < 32:
+            valid[(time >= start + 1e-9) & (time < start + CLOCK)] = 1.8
+            bit[time >= start + 1e-9] = 1.8 * (index % 2)
+        strobe[(time >= start - CLOCK) & (time < start) & (time < edge_times[-1] + CLOCK)] = 1.0
     window = np.clip((time - first) / 32e-6, 0.0, 1.0)
     charge = feedback_fc * 1e-15 * window + leak_pa * 1e-12 * np.clip(time - first, 0.0, None)
+    charge += strobe_fc * 1e-15 * strobe
     we = np.full_like(time, 2.0)
     int_out = we - charge / feedback_f
-    return {"time": time, "bit_valid": valid, "bit_out": bit, "we": we, "int_out": int_out}
+    return {"time": time, "clk": clk, "bit_valid": valid, "bit_out": bit, "we": we, "int_out": int_out}
 
 
 @pytest.mark.parametrize("feedback_fc, leak_pa", [(4.0, 20.0), (-4.0, 20.0), (4.0, -20.0), (-4.0, -20.0)])
@@ -136,6 +150,18 @@ def test_zero_error_feedback_capacitor_scales_charge():
     assert doubled == pytest.approx(-250.0, abs=1.0)
 
 
+@pytest.mark.parametrize("strobe_fc", [3.6, -3.6])
+def test_zero_error_ignores_charge_held_only_while_strobed(strobe_fc):
+    clean = measure.zero_error_figures(zero_table(4.0, 0.0), 10e-12, THRESHOLD)["error_pa"]
+    stepped = measure.zero_error_figures(zero_table(4.0, 0.0, strobe_fc=strobe_fc), 10e-12, THRESHOLD)["error_pa"]
+    assert stepped == pytest.approx(clean, abs=0.5)
+
+
+def test_zero_error_fails_when_the_clock_stops_at_another_count():
+    with pytest.raises(measure.MeasureError):
+        measure.zero_error_figures(zero_table(0.0, 0.0, stop_count=16), 10e-12, THRESHOLD)
+
+
 def test_zero_error_needs_32_alternating_gates():
     table = zero_table(0.0, 0.0)
     table["bit_out"] = np.where(table["time"] > 20e-6, 1.8, 0.0)
@@ -145,3 +171,82 @@ def test_zero_error_needs_32_alternating_gates():
     table["bit_valid"][table["time"] > 40e-6] = 0.0
     with pytest.raises(measure.MeasureError):
         measure.zero_error_figures(table, 10e-12, THRESHOLD)
+
+
+def kick_table(kick_mv, period_of_kick):
+    """we at 2 V with one 20 ns pulse of kick_mv in one period, on an uneven time grid."""
+    time = np.sort(np.concatenate((np.arange(0.0, 400e-6, 7e-9), np.arange(0.0, 400e-6, 3.1e-6))))
+    table = synthetic_table([1, 0] * 128, 0.0, first_valid=100e-6)
+    table = {name: np.interp(time, table["time"], values) for name, values in table.items()}
+    table["time"] = time
+    we = np.full_like(time, 2.0)
+    start = 100e-6 + period_of_kick * 1e-6 + 300e-9
+    we[(time >= start) & (time < start + 20e-9)] += kick_mv * 1e-3
+    table["we"] = we
+    table["cell_mid"] = we - 1.0
+    return table
+
+
+@pytest.mark.parametrize("kick_mv, period", [(3.0, -30), (-7.0, 200), (7.0, 5)])
+def test_we_kick_found_in_hold_and_counted_periods_with_either_sign(kick_mv, period):
+    figures = measure.loop_figures(kick_table(kick_mv, period), cycles=256, threshold=THRESHOLD)
+    # the 20 ns pulse lifts its period's mean by 2 % of its height
+    assert figures["we_kick_mv"] == pytest.approx(abs(kick_mv) * 0.98, rel=0.02)
+
+
+def test_first_ones_counts_only_the_first_bits():
+    table = synthetic_table([1] * 40 + [0] * 24 + [1] * 20, 0.0)
+    assert measure.first_ones(table, 64, THRESHOLD) == 40
+    with pytest.raises(measure.MeasureError):
+        measure.first_ones(table, 100, THRESHOLD)
+
+
+def segment_table(segments, gate_clocks=None, skip_period=None):
+    """Conversion segments, each a (range, bits) pair, 70 us apart. A range A bit gates
+    its copy for the whole period, a range B bit for gate_clocks clocks (default one).
+    skip_period drops one bit_valid pulse, as a lost period would."""
+    step = 1e-9
+    starts, bits, names = [], [], []
+    time_at = 10e-6
+    for name, values in segments:
+        for value in values:
+            starts.append(time_at)
+            bits.append(value)
+            names.append(name)
+            time_at += 1e-6
+        time_at += 70e-6
+    time = np.arange(0.0, time_at, step)
+    valid, bit, src, snk = (np.zeros_like(time) for _ in range(4))
+    for index, (start, value, name) in enumerate(zip(starts, bits, names)):
+        if index != skip_period:
+            valid[(time >= start) & (time < start + CLOCK)] = 1.8
+        bit[time >= start] = 1.8 * value
+        width = 1e-6 if name == "A" else (gate_clocks or 1) * CLOCK
+        gate = src if value else snk
+        gate[(time >= start) & (time < start + width)] = 1.8
+    return {"time": time, "bit_valid": valid, "bit_out": bit, "gate_src": src, "gate_snk": snk}
+
+
+def test_segments_count_against_each_range_ideal():
+    # 6 nA: range A ideal 0.505 of 64, range B 0.66 of 64
+    segments = [("A", [1, 0] * 32), ("B", [1, 1, 0] * 21 + [1]), ("A", [0, 1] * 32)]
+    figures = measure.segment_figures(segment_table(segments), THRESHOLD, 6.0, ["A", "B", "A"])
+    assert figures["segment2_ones"] == 43
+    assert figures["count_error_max"] == pytest.approx(abs(43 - 64 * (1 + 6 / 18.75) / 2))
+    assert figures["period_faults"] == 0
+    swapped = measure.segment_figures(segment_table(segments), THRESHOLD, -6.0, ["A", "B", "A"])
+    assert swapped["count_error_max"] > 10
+
+
+def test_segments_find_a_wide_range_b_window_and_a_lost_period():
+    segments = [("A", [1, 0] * 8), ("B", [1, 0] * 8), ("A", [1, 1, 0, 0] * 4)]
+    wide = measure.segment_figures(segment_table(segments, gate_clocks=2), THRESHOLD, 0.0, ["A", "B", "A"])
+    assert wide["period_faults"] == 15
+    lost = measure.segment_figures(segment_table(segments, skip_period=20), THRESHOLD, 0.0, ["A", "B", "A"])
+    assert lost["period_faults"] == 1
+
+
+def test_segments_must_match_the_expected_number():
+    segments = [("A", [1, 0] * 8), ("B", [1, 0] * 8)]
+    with pytest.raises(measure.MeasureError):
+        measure.segment_figures(segment_table(segments), THRESHOLD, 0.0, ["A", "B", "A"])
