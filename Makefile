@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 RTL := rtl/conv_ctrl.sv
 
-.PHONY: all rtl logic-bench unit demo signoff test layout layout-png clean
+.PHONY: all rtl logic-bench unit demo signoff test layout layout-png crossings clean
 
 all: rtl
 
@@ -32,6 +32,20 @@ layout:
 
 layout-png: layout
 	$(PYTHON_EXE) layout/render.py build/layout/gated_ref.gds doc/gated_ref_layout.png
+
+# The blocks' shortest benches at the crossings, outside CI. Mismatch rows take
+# five samples here. The record is rewritten from the logs.
+CROSSING_CORNERS := ss_cold_high_supply ff_hot_low_supply ss_passives_low ff_passives_high
+CROSSING_BENCHES := ctrl_loop int_loop int_reset vwe_loop vdump_loop bias_startup psr_we noise_b copy_match ls_switch
+
+crossings: rtl
+	mkdir -p build/crossings
+	for corner in $(CROSSING_CORNERS); do \
+	  $(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 5 -j 2 \
+	    --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1; \
+	  echo $$? > build/crossings/$$corner.status; \
+	done
+	$(PYTHON) crossings/record.py $(addprefix build/crossings/,$(addsuffix .log,$(CROSSING_CORNERS))) > doc/crossings.rst
 
 unit:
 	$(PYTHON) -m pytest -q tests

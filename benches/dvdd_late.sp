@@ -1,28 +1,34 @@
 Start-up with the logic supply 100 us after vdda
+* vdda ramps from zero, so the level shifters start from their power-up
+* capacitors. The double layer starts discharged.
 .param range_level=0 alt_level=0 clock_pulses=20000
 .include $ROOT/benches/channel_setup.inc
-.param dvdd_start=100u release_time=102u
+.param vdda_ramp=10u dvdd_start=100u release_time=102u
 
 * RANDLES CELL
 rsolution ce cell_mid 5k
-cdouble_layer we cell_mid 500p
+cdouble_layer we cell_mid 500p ic=0
 rcharge_transfer we cell_mid 20meg
 
 .csparam vdda_level={vdd}
 .csparam release={release_time}
 .control
 save v(we) v(xchannel.vwe) v(xchannel.xcore.xgated_ref.src_gate_b) v(xchannel.xcore.xgated_ref.snk_gate_b)
-tran 10n $&release
++ v(xchannel.xcore.xgated_ref.src_gate) v(xchannel.xcore.xgated_ref.snk_gate)
+tran 10n $&release uic
 let we_error = v(we) - v(xchannel.vwe)
-meas tran we_low min we_error from=1u to=$&release
-meas tran we_high max we_error from=1u to=$&release
-meas tran src_gate_b_min min v(xchannel.xcore.xgated_ref.src_gate_b) from=0 to=$&release
-meas tran snk_gate_b_min min v(xchannel.xcore.xgated_ref.snk_gate_b) from=0 to=$&release
-let switch_gate_min = min(src_gate_b_min, snk_gate_b_min)
-let gated = switch_gate_min lt vdda_level/2
+meas tran we_low min we_error from=20u to=$&release
+meas tran we_high max we_error from=20u to=$&release
+* a copy reaches we through a switch whose gate is low, and is dumped through one whose gate is low
+meas tran out_gate_min min v(xchannel.xcore.xgated_ref.src_gate_b) from=10u to=$&release
+meas tran out_gate_min_snk min v(xchannel.xcore.xgated_ref.snk_gate_b) from=10u to=$&release
+meas tran dump_gate_max max v(xchannel.xcore.xgated_ref.src_gate) from=10u to=$&release
+meas tran dump_gate_max_snk max v(xchannel.xcore.xgated_ref.snk_gate) from=10u to=$&release
+let gated = min(out_gate_min, out_gate_min_snk) lt vdda_level/2
+let not_dumped = max(dump_gate_max, dump_gate_max_snk) gt vdda_level/2
 let we_deviation_mv = max(abs(we_low), abs(we_high))*1e3
 echo "gated = $&gated"
-echo "switch_gate_min_v = $&switch_gate_min"
+echo "not_dumped = $&not_dumped"
 echo "we_deviation_mv = $&we_deviation_mv"
 .endc
 .end

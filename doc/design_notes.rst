@@ -27,6 +27,28 @@ Integrator
   is a wrapper around ``integrator_core``, whose amplifier input is a port of
   its own, and ``int_loop`` breaks the loop there.
 
+- **Overload reset kicked the electrode.** The plain transmission gate
+  across the feedback capacitor emptied the overload's charge in about 30 ns,
+  far faster than the amplifier, and ``we`` jumped 63 to 87 mV. A series
+  resistor alone cannot serve both ends: about 300 kohm keeps ``we`` within
+  10 mV, but the charge it leaves with 500 nA flowing needs 100 kohm or less.
+  The reset now runs in two steps inside the block, timed from ``rst``: first
+  through 285 kohm of poly, then, about 25 us later, with 230 kohm of it
+  shorted. Each step keeps the discharge near 2 uA (``int_reset``, 2.5 to
+  4.3 mV over the corners on the schematic, against 167 to 218 mV for the old
+  switch on the same bench).
+- **Series resistor and the 1 kohm margin.** 20 to 150 kohm in the reset path
+  and the 500 pF double layer made a pole below crossover, and the reset-mode
+  margin at a 1 kohm solution resistance fell to 37 to 47 degrees at tt. The
+  Miller capacitor went from 2.8 pF to 1.0 pF (about 5 MHz), which gives
+  55 degrees at ff_hot and 62 at tt.
+- **Switch closing kicked we.** Closing the reset switch moved ``we`` 2 to
+  7 mV in 2 ns, from the ``rst`` edge and the charge of the resistor's end
+  node. The input-side switch is now a PMOS alone whose gate is pulled down by
+  a 250 nA copy of ``ib`` into 100 fF, so it turns on over a few hundred ns.
+- **Bench step.** A 0.1 mV ripple at 25 MHz in ``int_reset`` came from the
+  20 ns maximum step, not from the circuit. The bench steps at 5 ns.
+
 Bias
 ----
 
@@ -58,6 +80,23 @@ Gated reference
   of 600 nA (``copy_match``, ss_cold). The PMOS side is now a wide-swing
   cascode mirror whose cascode gate comes from a separate diode, and the
   copies agree within 0.2 % at all three corners.
+
+Layout
+------
+
+- **Old cells drawn over.** ``load NAME`` reads a .mag left by the previous
+  run, and the script painted over it, which gave metal3 spacing errors.
+  ``layout/core.tcl`` empties ``build/layout`` before drawing.
+- **MIM spacing.** Magic wants 1.34 um between a MIM's top plate and any other
+  metal3, also metal3 of the same net joined to the bottom plate. The bottom
+  plate is reached through its metal4 contact strip.
+- **Metal3 notches and area.** Two via2 pads on a 0.4 um track left notches,
+  and a short vdda track failed the minimum area. Tracks that carry a via2 are
+  0.5 um wide and reach the ring's via stacks.
+- **Latch-up spacing.** Rows of 20 um long devices put diffusion more than
+  15 um from a tap. Tap strips run between the rows of the matched arrays.
+- **Bare vias.** A painted via in Magic is only the cut. The ``via`` helper
+  paints both metals round it.
 
 Conversion control
 ------------------
@@ -93,6 +132,18 @@ Overload
 
 Benches
 -------
+
+- **Clock pin load and run time.** The 20 fF wire load on the clock pin,
+  behind the bench's 50 ohm source, is a 1 ps pole. Its truncation error
+  forced small steps at every clock edge, about 40 % of all time points. We
+  removed it, since it moves no figure: ``loop_pos250`` at tt read
+  +0.526 %FS with it and +0.526 %FS without, and took 293,000 time points and
+  7.0 CPU-minutes instead of 453,000 and 10.
+- **Bench times.** Stop times, clock counts and averaging windows were written
+  for a 64-period hold. ``benches/timing.inc`` now gives the first
+  ``bit_valid`` from the hold length, and every channel bench derives its
+  times from it. The edge count was one clock short at first, which the
+  zero-input post caught: the clock stopped at count 14 instead of 15.
 
 - **Loop run time.** A 325 us loop run took over 20 minutes. ngspice's
   step was capped at the 2 ns print step, and the kit buffer on the clock

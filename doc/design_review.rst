@@ -7,6 +7,11 @@ plan as first written. The last column names the bench or configuration row
 that covers it, or says that it is not built yet; those items stand in
 ``signoff/pending``.
 
+The first cut was then reviewed from its clean-clone CI run, its loop records
+and runs of its decks with other sources (cases R15 to R21), and by reading
+its netlists, benches and logic (R22 to R26). Those cases follow the first
+table.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 40 8 27 20
@@ -136,3 +141,95 @@ that covers it, or says that it is not built yet; those items stand in
      - The drift over a further interval with the gates closed gives the
        leakage rate, and the wait's share is taken out.
      - ``zero_b``; ``tests/test_measure.py``
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R15
+     - ``we`` leaves its period mean by -14 to +27 mV within 40 ns of every
+       period edge and rings for 300 ns, also during the hold. The
+       StrongARM latch kicks ``int_out`` and ``vwe``.
+     - serious
+     - A preamplifier with large input devices in front of the latch.
+     - rows ``we_kick_pos400``, ``we_kick_neg400`` (every corner),
+       ``comparator_kick_we``
+   * - R16
+     - Range B counts start 3 to 5 counts high after every reset, because
+       the comparator's threshold sits about 12 mV from the integrator's
+       reset level, six range B windows.
+     - serious
+     - The comparator compares ``int_out`` with ``we``, the integrator's own
+       input, so its threshold is the charge on the feedback capacitor.
+     - rows ``start_b_first_ones`` (every corner), ``comparator_threshold``
+       (30 samples)
+   * - R17
+     - The overload reset drives ``we`` 63 to 87 mV for 0.5 us.
+     - serious
+     - A two-step reset through 285 kohm and then 55 kohm, each step near
+       2 uA.
+     - rows ``overload_b_we_held``, ``integrator_reset_we_held``
+   * - R18
+     - A discharged double layer is not settled at the first ``bit_valid``.
+     - serious
+     - Class-AB control amplifier.
+     - row ``startup_discharged_cell``
+   * - R19
+     - ``noise_b`` leaves out the control amplifier's noise and the poly
+       resistors' flicker.
+     - minor
+     - A reported row with the cell returned to ``ce``.
+     - not built yet (``signoff/pending``)
+   * - R20
+     - A loop run costs 10 CPU-minutes, most of its time points at the clock
+       edges.
+     - serious
+     - The clock pin's lumped 20 fF behind 50 ohm is removed (a 1 ps pole).
+     - CPU-minutes per bench in the design notes
+   * - R21
+     - The ``iref`` pin sits at 2.4 to 2.6 V.
+     - minor
+     - Not fixed yet.
+     - ``signoff/pending``
+   * - R22
+     - The planted circuit fault patches the schematic alone, which is no
+       longer simulated once the core is extracted.
+     - serious
+     - Not fixed yet: the core is not drawn whole.
+     - ``signoff/pending``
+   * - R23
+     - Overload after 64 equal bits lets the integrator saturate in range B
+       and the electrode go for about 33 us.
+     - serious
+     - Range B flags overload after 12 equal bits (range A after 32), and the
+       reset is sized for the 3.4 to 5.8 pC that then sits on the feedback
+       capacitor.
+     - ``logic_bench``; row ``overload_b_source_we_held`` at +300, -300 and
+       +500 nA (ss_cold, ff_hot)
+   * - R24
+     - A comparator referred to ``vwe`` carries the integrator's offset as
+       well as its own.
+     - serious
+     - Fixed with R16: the integrator's offset drops out.
+     - row ``comparator_threshold``, whose bench holds both blocks' mismatch
+   * - R25
+     - Bench stop times and clock counts are fixed around a 64-period hold.
+     - serious
+     - Every channel bench takes its times from ``benches/timing.inc``, and
+       ``power.converting`` is judged.
+     - row ``power_converting``
+   * - R26
+     - ``zero_b`` reads its two charges in different comparator states.
+     - serious
+     - Both readings at count 15 with the clock and ``strobe`` low; the post
+       checks the count at which the clock stopped.
+     - ``zero_b``; ``tests/test_measure.py`` (a charge held only while
+       strobed must cancel)
