@@ -272,3 +272,42 @@ def segment_figures(table, threshold, input_na, ranges):
         figures[f"segment{number}_bits"] = len(piece)
         figures[f"segment{number}_ones"] = ones
     return figures
+
+
+GAIN_PERIODS = 16
+IREF_A = IREF_NA * 1e-9
+
+
+def window_charge_figures(table, feedback_f, threshold):
+    """Range B gain from the charge that each forced window brings into we.
+
+    The charge is read at count READ_COUNT with the clock low in every period
+    from the one before the first gate, so each difference holds one window.
+    Windows alternate, which cancels a steady leakage in the mean.
+    """
+    starts, bits = sample_bits(table["time"], table["bit_valid"], table["bit_out"], threshold)
+    if len(bits) < GAIN_PERIODS:
+        raise MeasureError(f"{len(bits)} gated periods, {GAIN_PERIODS} needed")
+    bits = bits[:GAIN_PERIODS]
+    if np.any(bits[1:] == bits[:-1]):
+        raise MeasureError("the feedback did not alternate")
+    edges = rising_edges(table["time"], table["clk"], threshold)
+    before = edges[edges <= starts[0]]
+    if before.size == 0:
+        raise MeasureError("no clock edge before the first bit_valid")
+    first_read = before[-1] - (32 - READ_COUNT) * CLOCK_S + READ_OFFSET_S
+    reads = first_read + np.arange(GAIN_PERIODS + 1) * LOOP_PERIOD_S
+    if reads[0] < table["time"][0] or reads[-1] - READ_OFFSET_S > edges[-1] + 0.1 * CLOCK_S:
+        raise MeasureError("the clock does not run through every reading")
+    charge = np.array([charge_in(table, feedback_f, at) for at in reads])
+    steps = np.diff(charge)
+    signs = 2 * bits - 1
+    nominal = IREF_A * CLOCK_S
+    source = float(np.mean(steps[bits == 1]))
+    sink = float(np.mean(steps[bits == 0]))
+    gain = float(np.mean(steps * signs)) / nominal
+    return {
+        "source_fc": source * 1e15,
+        "sink_fc": sink * 1e15,
+        "error_pct": 100.0 * (gain - 1.0),
+    }

@@ -250,3 +250,44 @@ def test_segments_must_match_the_expected_number():
     segments = [("A", [1, 0] * 8), ("B", [1, 0] * 8)]
     with pytest.raises(measure.MeasureError):
         measure.segment_figures(segment_table(segments), THRESHOLD, 0.0, ["A", "B", "A"])
+
+
+def gain_table(source_fc, sink_fc, leak_pa=0.0, stop_count=15):
+    """zero_table's timing with each window's charge given by polarity: bit 1 brings
+    source_fc into we over its first clock, bit 0 takes sink_fc out."""
+    table = zero_table(0.0, 0.0, stop_count=stop_count)
+    time = table["time"]
+    first = 20e-6 + 1e-9
+    charge = leak_pa * 1e-12 * np.clip(time - first, 0.0, None)
+    for index in range(32):
+        start = first + index * 1e-6
+        ramp = np.clip((time - start) / CLOCK, 0.0, 1.0)
+        charge += ramp * (source_fc if index % 2 else -sink_fc) * 1e-15
+    table["int_out"] = table["we"] - charge / 10e-12
+    return table
+
+
+@pytest.mark.parametrize("leak_pa", [0.0, 50.0, -50.0])
+def test_window_charge_gives_gain_of_both_copies(leak_pa):
+    nominal_fc = 600e-9 * CLOCK * 1e15
+    figures = measure.window_charge_figures(gain_table(1.02 * nominal_fc, 1.04 * nominal_fc, leak_pa),
+                                            10e-12, THRESHOLD)
+    assert figures["error_pct"] == pytest.approx(3.0, abs=0.05)
+    assert figures["source_fc"] == pytest.approx(1.02 * nominal_fc + leak_pa * 1e-3, abs=0.01)
+    assert figures["sink_fc"] == pytest.approx(-1.04 * nominal_fc + leak_pa * 1e-3, abs=0.01)
+
+
+def test_window_charge_sign_follows_the_bits():
+    nominal_fc = 600e-9 * CLOCK * 1e15
+    table = gain_table(nominal_fc, nominal_fc)
+    table["bit_out"] = 1.8 - table["bit_out"]
+    figures = measure.window_charge_figures(table, 10e-12, THRESHOLD)
+    assert figures["error_pct"] == pytest.approx(-200.0, abs=0.1)
+
+
+def test_window_charge_needs_the_clock_through_the_readings():
+    table = gain_table(18.75, 18.75, stop_count=15)
+    keep = table["time"] < 20e-6 + 14e-6
+    table["clk"] = np.where(keep, table["clk"], 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.window_charge_figures(table, 10e-12, THRESHOLD)
