@@ -1,13 +1,30 @@
-.subckt comparator vdda dvdd vss inp inn clk out
+.subckt comparator vdda dvdd vss inp inn clk out ib
+
+* PREAMPLIFIER
+* The latch kicks only amp_p and amp_n. The cascodes hold the pair's drains
+* and the capacitors hold their kick under 0.5 V, so the inputs carry the same
+* gate charge whatever the strobe does. With the cascode gates on vdda the
+* loads may drop about one threshold, which sets the gain at 14 to 22.
+* The capacitors also set a time constant near 100 ns. In range A the
+* decision then acts like one taken 100 ns before the strobe.
+xpre_tail pre_tail ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; 2 uA from the integrator's 1 uA diode
+xpre_inp pair_n inp pre_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=10 as=11.6 ad=11.6 ps=80.58 pd=80.58 ; 400 um2, 0.5 mV sigma for the pair
+xpre_inn pair_p inn pre_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=10 as=11.6 ad=11.6 ps=80.58 pd=80.58 ; matches xpre_inp
+xcas_n amp_n vdda pair_n vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; narrow, so its drop leaves the load room
+xcas_p amp_p vdda pair_p vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; matches xcas_n
+xload_p vdda amp_p vss sky130_fd_pr__res_high_po_0p35 l=1000 ; about 0.94 Mohm
+xload_n vdda amp_n vss sky130_fd_pr__res_high_po_0p35 l=1000 ; matches xload_p
+xhold_p amp_p vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; about 50 fF against the latch's kick
+xhold_n amp_n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; matches xhold_p
 
 * STRONGARM LATCH
 * clk low precharges every node to vdda, clk high evaluates.
-* out_n falls first when inp is above inn.
+* out_n falls first when amp_p is above amp_n.
 xn_tail tail clk vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; decides in a few ns at ss
-xn_in_p drain_p inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; L=1 halves the offset of minimum length
-xn_in_n drain_n inn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; matches xn_in_p
-xn_latch_p out_n out_p drain_p vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xn_latch_n out_p out_n drain_n vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xn_in_p drain_p amp_p tail vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; latch offset near 6 mV sigma, 0.35 mV at the input
+xn_in_n drain_n amp_n tail vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; matches xn_in_p
+xn_latch_p out_n out_p drain_p vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xn_latch_n out_p out_n drain_n vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xp_latch_p out_n out_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xp_latch_n out_p out_n vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
@@ -42,6 +59,11 @@ xp_out out decision_b dvdd dvdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 a
 xn_out out decision_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * WIRE LOADS
+cw_pre_tail pre_tail vss 3f
+cw_amp_p amp_p vss 3f
+cw_amp_n amp_n vss 3f
+cw_pair_p pair_p vss 2f
+cw_pair_n pair_n vss 2f
 cw_tail tail vss 2f
 cw_drain_p drain_p vss 1f
 cw_drain_n drain_n vss 1f

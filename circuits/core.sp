@@ -5,7 +5,7 @@
 xintegrator vdda vss vwe we out reset_hv ib integrator
 
 * COMPARATOR
-xcomparator vdda dvdd vss out vwe strobe_hv comp comparator
+xcomparator vdda dvdd vss out we strobe_hv comp ib comparator
 
 * GATED REFERENCE
 xgated_ref vdda dvdd vss iref vdump we gate_src gate_src_b gate_snk gate_snk_b gated_ref
