@@ -15,14 +15,34 @@ Xinn mirror inn tail tail sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10 as=2.9 ad=2.9 p
 Xdiode mirror mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=18 as=1.74 ad=1.74 ps=12.58 pd=12.58 ; 108 um2 in strong inversion for offset
 Xcopy stage1 mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=18 as=1.74 ad=1.74 ps=12.58 pd=12.58 ; matches Xdiode
 
+* CLASS-AB BIAS STACKS
+* Each stack sets the gate of one floating device two diode drops from its
+* rail, so the idle output current tracks the stack current over supply and corner.
+Xfeedn nstack_top ib vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=12 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; half a unit, 0.5 uA
+Xnstack_top nstack_top nstack_top nstack_bottom vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; density of Xfloatn
+Xnstack_bottom nstack_bottom nstack_bottom vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; density of Xsink
+Xpstack_top pstack_top pstack_top vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; density of Xsource
+Xpstack_bottom pstack_bottom pstack_bottom pstack_top pstack_top sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; density of Xfloatp, body on source as there
+Xfeedp pstack_bottom nstack_bottom vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; 0.5 uA copy
+
+* FLOATING CLASS-AB CONTROL
+* The pair passes 0.25 uA from pgate into stage1 and moves both output gates
+* together. An equal source into the mirror diode balances the first stage,
+* so the offset rests on two matched PMOS sources and not on an NMOS return.
+* Its cascode keeps both sources at the same drain voltage as vdda moves, or
+* the supply ripple would reach ce through their output conductance.
+Xfloatsrc pgate ib vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=18 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; a quarter unit, long for matching
+Xbalance balance ib vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=18 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; matches Xfloatsrc
+Xbalance_cascode mirror pstack_bottom balance balance sky130_fd_pr__pfet_g5v0d10v5 w=3 l=4 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; holds balance one diode below vdda, as pgate
+Xfloatp stage1 pstack_bottom pgate pgate sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; 0.125 uA idle
+Xfloatn pgate nstack_top stage1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; 0.125 uA idle
+
 * OUTPUT STAGE
-Xsink out stage1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58 ; moderate inversion, about 45 uS so gm times 5 kohm is near 0.2
-Xsource1 out ib vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=6 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; three units, 3 uA covers 600 nA sourced
-Xsource2 out ib vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=6 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; second unit
-Xsource3 out ib vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=6 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; third unit
+Xsink out stage1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=4 as=3.48 ad=3.48 ps=24.58 pd=24.58 ; three stack units, about 1.4 uA idle
+Xsource out pgate vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=12 l=2 as=3.48 ad=3.48 ps=24.58 pd=24.58 ; three stack units, about 1.4 uA idle and over 250 uA at full drive
 
 * COMPENSATION
-* Above the 64 kHz cell zero the load looks like 5 kohm, so the stage1 node sets the crossing near 250 kHz.
+* Above the 64 kHz cell zero the load looks like 5 kohm, so the stage1 node sets the crossing near 220 kHz.
 * Keep the bottom plate on out, which is the low-impedance side.
 Xmiller stage1 out sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; about 1 pF
 
@@ -31,6 +51,12 @@ cw_ib ib vss 3f
 cw_tail tail vss 3f
 cw_mirror mirror vss 2f
 cw_stage1 stage1 vss 4f
+cw_pgate pgate vss 3f
+cw_balance balance vss 1f
+cw_nstack_top nstack_top vss 2f
+cw_nstack_bottom nstack_bottom vss 2f
+cw_pstack_top pstack_top vss 2f
+cw_pstack_bottom pstack_bottom vss 2f
 cw_out out vss 5f
 
 .ends
