@@ -19,7 +19,7 @@ xloadm stage1 load vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 as=4.64 ad=4.
 * OUTPUT STAGE
 xdrive out stage1 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=96 l=4 as=27.84 ad=27.84 ps=192.58 pd=192.58 ; 6x the load, so no systematic offset
 xsink out ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=48 l=2 as=13.92 ad=13.92 ps=96.58 pd=96.58 ; 12 uA, saturated down to 0.2 V
-xzero stage1 comp vss sky130_fd_pr__res_high_po w=1 l=20 ; about 1/gm of xdrive
+xzero stage1 comp vss sky130_fd_pr__res_high_po_0p69 l=13.5 ; about 1/gm of xdrive, 6.9 kohm
 xmiller comp out sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1.0 pF, GBW near 5 MHz for the reset loop at 1 kohm
 
 * FEEDBACK CAPACITOR
@@ -62,19 +62,4 @@ xlatep late delay vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=10 as=0.12 ad=
 xlaten late delay vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xlatebp late_b late vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xlatebn late_b late vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
-
-* WIRE LOADS
-cw_tail tail vss 3f
-cw_load load vss 3f
-cw_stage1 stage1 vss 4f
-cw_comp comp vss 2f
-cw_gate gate vss 3f
-cw_gate_b gate_b vss 3f
-cw_step step vss 3f
-cw_path path vss 2f
-cw_starve starve vss 2f
-cw_sink sink vss 2f
-cw_delay delay vss 2f
-cw_late late vss 3f
-cw_late_b late_b vss 3f
 .ends
