@@ -129,6 +129,7 @@ proc check_drc {cell} {
 drc off
 source [file join $root layout level_shift.tcl]
 source [file join $root layout gated_ref.tcl]
+source [file join $root layout integrator.tcl]
 
 # CORE
 # One row on shared rails: the gated reference, room for the integrator, the
@@ -142,6 +143,9 @@ set room(comparator) {407.0 2.0 480.0 112.6}
 box values 0um 0um 0um 0um
 getcell gated_ref
 identify xgated_ref
+box values [um [lindex $room(integrator) 0]] 0um [um [lindex $room(integrator) 0]] 0um
+getcell integrator
+identify xintegrator
 foreach {name x} {xls_reset 365.0 xls_strobe 383.6} {
     box values [um $x] 0um [um $x] 0um
     getcell level_shift
@@ -165,12 +169,20 @@ hwire metal5 17.6 184.5 365.5 1.6
 rect metal3 185.0 34.55 190.0 35.05
 rect metal3 185.0 35.45 190.0 35.95
 
+# Integrator reset from the reset shifter's reset_hv, over the shifter on metal2
+vwire metal2 374.3 19.85 34.0
+via via2 374.3 34.0
+hwire metal3 34.0 359.0 374.3 0.5
+
 pin vdda metal3 0 112.6 2.0 $core_height
 pin dvdd metal3 [expr {$core_width - 1.0}] 17.0 $core_width 18.2
 pin vss metal3 0 0 2.0 2.0
 pin vdump metal3 189.0 35.45 190.0 35.95
 pin we metal3 189.0 34.55 190.0 35.05
 pin iref metal3 0 49.95 1.0 50.45
+pin vwe metal2 257.85 0 258.15 0.5
+pin out metal3 359.0 111.25 360.0 111.75
+pin ib metal2 190.35 0 190.65 0.5
 foreach {name x} {gate_src 149.0 gate_src_b 157.9 gate_snk 167.6 gate_snk_b 176.5 \
                   strobe 384.6 strobe_b 393.5 int_rst 374.9 int_rst_b 366.0} {
     pin $name metal2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] 0.5
@@ -178,7 +190,7 @@ foreach {name x} {gate_src 149.0 gate_src_b 157.9 gate_snk 167.6 gate_snk_b 176.
 
 # OUTPUT
 drc on
-foreach cell {level_shift gated_ref core} {
+foreach cell {level_shift gated_ref integrator core} {
     check_drc $cell
     load $cell
     gds write $cell
