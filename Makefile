@@ -33,19 +33,24 @@ layout:
 layout-png: layout
 	$(PYTHON_EXE) layout/render.py build/layout/gated_ref.gds doc/gated_ref_layout.png
 
-# The blocks' shortest benches at the crossings, outside CI. Mismatch rows take
-# five samples here. The record is rewritten from the logs.
+# The blocks' shortest benches at the crossings, outside CI, each corner in
+# two runs: nominal, then the mismatch rows with five samples. The record is
+# rewritten from the logs.
 CROSSING_CORNERS := ss_cold_high_supply ff_hot_low_supply ss_passives_low ff_passives_high
-CROSSING_BENCHES := ctrl_loop int_loop int_reset vwe_loop vdump_loop bias_startup psr_we noise_b copy_match ls_switch
+CROSSING_BENCHES := ctrl_loop int_loop int_reset vwe_loop vdump_loop bias_startup psr_we noise_b ls_switch comp_kick comp_decision
+CROSSING_MISMATCH := copy_match comp_threshold
 
 crossings: rtl
 	mkdir -p build/crossings
 	for corner in $(CROSSING_CORNERS); do \
-	  $(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 5 -j 2 \
+	  $(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 2 \
 	    --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1; \
 	  echo $$? > build/crossings/$$corner.status; \
+	  $(SIGNOFF) sim crossings/crossings.toml $(CROSSING_MISMATCH) --corner $$corner --samples 5 -j 2 \
+	    --out build/crossings/$$corner-mismatch > build/crossings/$$corner-mismatch.log 2>&1; \
+	  echo $$? > build/crossings/$$corner-mismatch.status; \
 	done
-	$(PYTHON) crossings/record.py $(addprefix build/crossings/,$(addsuffix .log,$(CROSSING_CORNERS))) > doc/crossings.rst
+	$(PYTHON) crossings/record.py $(foreach corner,$(CROSSING_CORNERS),build/crossings/$(corner).log build/crossings/$(corner)-mismatch.log) > doc/crossings.rst
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -47,10 +47,19 @@ xp_src_4 src_s pref_g p_src_3 vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 as=2.32
 
 * STEERING SWITCHES
 * All four are the same device so both windows inject the same charge.
-xp_src_out out src_gate_b src_d vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; small, for little injected charge
+xp_src_out steer src_gate_b src_d vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; small, for little injected charge
 xp_src_dump dump src_gate src_d vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xp_snk_out out snk_gate_b snk_d vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xp_snk_out steer snk_gate_b snk_d vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xp_snk_dump dump snk_gate snk_d vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* OUTPUT FILTER
+* A polarity change in range A steps the current into we by 1.2 uA, faster
+* than the integrator can answer, and the electrode took 7 mV through its
+* 5 kohm. The steered current reaches we through a 50 ns RC instead, which
+* also keeps the switches' gate charge off the electrode. It costs the copies
+* 30 mV of headroom.
+xfilter_r steer out vss sky130_fd_pr__res_high_po_0p35 l=50 ; about 50 kohm
+xfilter_c steer vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; about 1 pF
 
 * LEVEL SHIFTERS
 xls_src vdda dvdd vss src_en src_en_b src_gate src_gate_b level_shift

@@ -44,7 +44,7 @@ def main(paths):
     ]
     missed = 0
     for path in paths:
-        corner = os.path.basename(path)[: -len(".log")]
+        corner = os.path.basename(path)[: -len(".log")].replace("-mismatch", " (5 samples)")
         status, rows = read_log(path)
         for name, verdict, text in rows:
             missed += verdict != "met"

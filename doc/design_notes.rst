@@ -16,6 +16,28 @@ Control amplifier
   so every sample was refused. The bench now prints the worse of the two with
   its sign, and each one under its own name.
 
+- **Slow start with a charged double layer.** The class-A output sourced
+  only 3 uA, so with the double layer charged to 2 V ``ce`` crept up at about
+  6 mV/us and was still 0.43 V short at the first ``bit_valid``. The output
+  is now class AB with a floating control pair (Monticelli style) between the
+  two output gates, idling near 1.4 uA, and sources 260 to 460 uA.
+  ``startup_cell`` reads the double layer within 0.05 mV of its settled value
+  at every corner on the schematic.
+- **Offset of the first class-AB cut.** The floating pair's 0.5 uA, returned
+  through an NMOS sink on the first stage's output, raised the offset to
+  12.6 mV at 3 sigma, because that stage's gm is only 8 uS. The floating
+  current is now 0.25 uA and a matched PMOS source puts the same current into
+  the mirror diode, which gives 7.5 mV at 3 sigma.
+- **Supply rejection of the balance source.** Without a cascode the balance
+  source let vdda ripple reach ``ce`` (``psr_we`` 0.073 pA/mV). With it the
+  row reads 0.0087 pA/mV.
+- **Start-up figure.** The first start-up bench took ``we`` and ``ce`` at the
+  first ``bit_valid``, just as conversion starts and kicks both by tens of
+  mV, so it read 1.2 mV for a settled double layer and 16 mV for one 440 mV
+  off. The bench now takes the settled value from a copy of the bias, the
+  control amplifier and the integrator in reset, driving the cell's two
+  resistors with no double layer, in the same transient.
+
 Integrator
 ----------
 
@@ -65,6 +87,30 @@ Bias
 Comparator
 ----------
 
+- **Kickback onto the electrode.** The StrongARM latch sat straight on
+  ``int_out`` and ``vwe`` and moved ``we`` by 56 to 71 mV at every strobe
+  (``comp_kick``). A cascoded NMOS preamplifier with 1 Mohm poly loads now
+  sits in front of the latch. Without the cascodes the latch's kick still
+  reached the inputs through the pair's gate-drain capacitance (4.7 to
+  7.0 mV). With the cascodes, and 50 fF on each preamplifier output that keeps
+  the latch's common-mode kick from pushing them into triode, ``we`` moves
+  0.21 to 0.33 mV.
+- **Threshold against the reset level.** The comparator now compares
+  ``int_out`` with ``we``, the integrator's own input, so the integrator's
+  offset drops out and the threshold is the charge on the feedback capacitor.
+  A 4/1 latch pair behind a gain of 15 still gave 1.0 mV sigma; larger loads
+  and an 8/1 latch pair bring it to 0.70 mV (``comp_threshold``, 30 samples,
+  -2.25 to +2.25 mV at 3 sigma over the corners).
+- **Simulator resolution.** Trapezoidal integration gave decisions of random
+  sign, and gear with the default ``trtol`` at a 2 ns step still decided
+  inputs of a few mV wrongly. The comparator benches use ``trtol=1``, checked
+  against a 0.1 ns step. The channel benches keep the default, so in them a
+  decision on less than about 1 mV can come out wrong. That acts like a
+  threshold error under one range B window, which the loop tolerates.
+- **Deck slips.** A ``>`` in an ngspice ``let`` redirects the output to a
+  file, which gave a false threshold of -2.36 mV; the decks use ``gt`` and
+  ``lt``. A loop variable named ``strobe`` hid the node ``v(strobe)``.
+
 - **Hysteresis from the SR latch.** The NAND latch loaded ``out_p`` and
   ``out_n`` unequally, depending on the decision it held, so the latch kept
   its last decision against a 1 mV input of the other sign (``cmp`` check at
@@ -80,6 +126,18 @@ Gated reference
   of 600 nA (``copy_match``, ss_cold). The PMOS side is now a wide-swing
   cascode mirror whose cascode gate comes from a separate diode, and the
   copies agree within 0.2 % at all three corners.
+
+- **Feedback steps on the electrode.** With the comparator's kick gone,
+  ``loop_neg400`` still read a 7.4 mV excursion of ``we`` at tt. A polarity
+  change in range A steps the current into ``we`` by 1.2 uA, the 5 kohm takes
+  it until the integrator answers some 30 ns later, and the switches' fast
+  gate edges add a 5 mV spike in the first nanosecond. The steered current
+  now reaches ``we`` through 50 kohm with 1 pF to vss at the switch side, a
+  50 ns filter that also keeps the gate charge off the electrode. The same
+  bench then read 3.6 mV, with the count unchanged (-0.544 %FS against
+  -0.543 %FS). A block run with an ideal 1.2 uA step gave 3.4 mV without the
+  filter, 2.0 mV with 50 ns and 1.4 mV with 100 ns; we kept 50 ns so that the
+  window's charge is in ``we`` well before the readings at count 15.
 
 Layout
 ------
@@ -97,6 +155,35 @@ Layout
   15 um from a tap. Tap strips run between the rows of the matched arrays.
 - **Bare vias.** A painted via in Magic is only the cut. The ``via`` helper
   paints both metals round it.
+
+Reference input
+---------------
+
+- **Plain mirror feed.** The ``iref`` pin sits at 2.37 to 2.58 V over the
+  corners (``copy_match_mirror``), so a PMOS pair on vdda that feeds it works
+  at 0.42 V of drain voltage against its diode's 1.48 V at ss_cold.
+  Channel-length modulation then moves the copies by -0.82 % there and
+  -0.37 % at tt, against the 0.1 % asked. No plain pair meets it (80/240 a
+  side still gives -0.44 %). A wide-swing cascode source fits the same
+  headroom and gives -0.026 %, so the README asks for one. The row for the
+  plain pair stays as a listed miss.
+
+Noise
+-----
+
+- **Poly flicker.** The kit models no 1/f noise for its poly resistors. With
+  S_v = K_f V^2 / (W L f) on each body, the vwe divider carries all of it, and
+  ``noise_b`` would reach 5 pA rms at K_f = 1.5e-19 m^2. With a 0.18 um film
+  and about 4e19 cm^-3 holes that is a Hooge parameter near 1. Published
+  values for lightly and moderately doped poly are near 1.45e-3 ("An
+  analytical model for 1/f noise in polycrystalline silicon thin films",
+  abstract), about ten times higher for p-type ("Low frequency noise in
+  heavily doped polysilicon thin film resistors", abstract). At 1.45e-3 the
+  divider adds about 0.17 pA rms, which takes ``noise_b`` from 1.96 to about
+  1.97 pA. The figure rests on the assumed film thickness and doping.
+- **Charge-transfer resistor in .noise.** The 20 Mohm draws 50 nA at 1 V,
+  which drove the integrator past its rail through the 100 Mohm DC path in
+  ``noise_b_cell``. The bench's noiseless input source now supplies it.
 
 Conversion control
 ------------------
@@ -117,18 +204,18 @@ Conversion control
 Overload
 --------
 
-- **Electrode glitch at the overload reset (open).** In range B with the
-  Randles cell, ``overload`` rises as it should and ``we`` stays within
-  0.4 mV of ``vwe`` while converting, but for about 0.5 us after the reset
-  switch closes ``we`` rises by 63 to 87 mV (``overload_b`` in the clean-clone
-  CI run of commit e90768e, 87 mV at ff_hot; the 0.5 us is from a waveform
-  of the ss_cold run). The
-  feedback capacitor then holds the overload's 1.7 pC at 0.17 V, the switch
-  puts that step on the amplifier output straight onto ``we``, and at that
-  speed the electrode is only its 5 kohm solution resistance. The row
-  ``overload_b_we_held`` stays pending. Candidate fixes are a resistor in
-  series with the reset switch, sized against the charge it leaves on the
-  capacitor, or a reset that ramps its gate.
+- **Electrode glitch at the overload reset.** In range B with the Randles
+  cell, ``we`` rose 63 to 87 mV for about 0.5 us after the reset switch closed
+  on the overload's charge (``overload_b`` in the clean-clone CI run of commit
+  e90768e, 87 mV at ff_hot). The switch put the capacitor's voltage on the
+  amplifier output straight onto ``we``, and at that speed the electrode is
+  only its 5 kohm. The two-step reset (see Integrator) fixes it:
+  ``overload_b`` reads 4.1 mV at tt on the schematic, with the comparator's
+  kick removed as well.
+- **Overload found too late.** 64 equal bits let the integrator reach its
+  rail in range B above about +250 nA, and ``we`` then went with the cell for
+  tens of microseconds. Range B now flags overload after 12 equal bits, which
+  inputs within the specified +-8 nA never make, and range A after 32.
 
 Benches
 -------

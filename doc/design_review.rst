@@ -186,8 +186,11 @@ Review of the first cut
      - ``noise_b`` leaves out the control amplifier's noise and the poly
        resistors' flicker.
      - minor
-     - A reported row with the cell returned to ``ce``.
-     - not built yet (``signoff/pending``)
+     - A row with the double layer returned to ``ce`` through the 5 kohm and
+       the control amplifier acting. The bench also prints the flicker
+       coefficient of the poly resistors that would reach the limit.
+     - row ``noise_b_cell``; figure ``noise_b_cell.flicker_kf_limit`` (design
+       notes)
    * - R20
      - A loop run costs 10 CPU-minutes, most of its time points at the clock
        edges.
@@ -197,8 +200,10 @@ Review of the first cut
    * - R21
      - The ``iref`` pin sits at 2.4 to 2.6 V.
      - minor
-     - Not fixed yet.
-     - ``signoff/pending``
+     - Not moved. A wide-swing cascode PMOS source on vdda feeds it within
+       0.03 %; a plain PMOS pair loses 0.4 to 0.8 %.
+     - rows ``copy_cascode_feed`` (met) and ``copy_mirror_feed`` (missed,
+       ``signoff/pending``); README pin table
    * - R22
      - The planted circuit fault patches the schematic alone, which is no
        longer simulated once the core is extracted.
