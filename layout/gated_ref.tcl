@@ -264,13 +264,14 @@ rect metal3 148.0 18.8 184.5 20.0
 set switch_y 30.0
 set route_y(src_d_right) 33.0
 set route_y(snk_d_right) 33.9
+set route_y(steer) 34.8
 set route_y(out) 34.8
 set route_y(dump) 35.7
 set route_y(vdda) 36.6
 set switch_index 0
-foreach {x name source drain gate_x} {153.0 xp_src_out src_d out 157.3 \
+foreach {x name source drain gate_x} {153.0 xp_src_out src_d steer 157.3 \
                                       161.0 xp_src_dump src_d dump 155.805 \
-                                      169.0 xp_snk_out snk_d out 175.9 \
+                                      169.0 xp_snk_out snk_d steer 175.9 \
                                       177.0 xp_snk_dump snk_d dump 174.405} {
     device $name pfet_g5v0d10v5 $x $switch_y w 1 l 0.5 nf 1
     set source_x [expr {$x - 0.395}]
@@ -301,6 +302,46 @@ foreach {x name source drain gate_x} {153.0 xp_src_out src_d out 157.3 \
     vwire metal2 $gate_x 19.65 $jog_y
     incr switch_index
 }
+
+# OUTPUT FILTER
+# Steer keeps the switches' track at y 34.8. The track ends between the
+# resistor's two bars, and the out track to the port starts there.
+set filter_c_x 164.0
+set filter_c_y 50.0
+device xfilter_c cap_mim_m3_1 $filter_c_x $filter_c_y w 22 l 22
+set plate_bottom [expr {$filter_c_y - 10.805}]
+set steer_x 165.0
+via via3 $steer_x $route_y(steer)
+vwire metal4 $steer_x $route_y(steer) [expr {$plate_bottom + 0.3}] 0.5
+lappend route_x(steer) $steer_x
+
+# Bottom plate down to the vss rail on met4, clear of the shifter's met4
+set bottom_x [expr {$filter_c_x + 11.67}]
+vwire metal4 $bottom_x 1.0 [expr {$filter_c_y - 10.5}] 0.5
+via via3 $bottom_x 1.0
+
+# Two 25 um bars in series with both ends at the bottom
+set filter_r_x 179.5
+set filter_r_y 55.0
+device xfilter_r res_high_po_0p35 $filter_r_x $filter_r_y l 25 nx 2
+set head [expr {12.5 + 0.9975}]
+set low_contact [expr {round(($filter_r_y - $head) * 100) / 100.0}]
+set high_contact [expr {round(($filter_r_y + $head) * 100) / 100.0}]
+set steer_bar [expr {$filter_r_x - 0.415}]
+set out_bar [expr {$filter_r_x + 0.415}]
+rect metal1 [expr {$steer_bar - 0.125}] [expr {$high_contact - 1.05}] \
+    [expr {$out_bar + 0.125}] [expr {$high_contact + 1.05}]
+foreach {net x} [list steer $steer_bar out $out_bar] {
+    via via1 $x $low_contact
+    vwire metal2 $x $low_contact $route_y($net)
+    via via2 $x $route_y($net)
+    lappend route_x($net) $x
+}
+
+# Resistor ring to the bottom plate's met4
+set ring_x [expr {$filter_r_x - 1.155}]
+stack $ring_x $filter_r_y 0 4
+hwire metal4 $filter_r_y $bottom_x $ring_x 0.5
 
 # SUPPLY STRAP
 rect metal2 183.5 19.0 184.5 114.0
