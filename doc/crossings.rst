@@ -17,7 +17,7 @@ here, not thirty.
    * - ss_cold_high_supply
      - ``noise_b``
      - met
-     - 1.99247 pA rms (at most 5) at ss_cold_high_supply
+     - 1.99514 pA rms (at most 5) at ss_cold_high_supply
    * - ss_cold_high_supply
      - ``ctrl_phase_margin``
      - met
@@ -51,10 +51,6 @@ here, not thirty.
      - met
      - 3.6 V (at least 2.9) at ss_cold_high_supply
    * - ss_cold_high_supply
-     - ``copy_match_random``
-     - met
-     - -1.335225 % (at least -1.5, at most 1.5) at ss_cold_high_supply, 3sigma of 5 samples; 2 values from -1.3352 to 1.0589
-   * - ss_cold_high_supply
      - ``integrator_reset_we_held``
      - met
      - 2.51092 mV (at most 10) at ss_cold_high_supply; 4 values from 2.0087 to 2.5109
@@ -71,10 +67,6 @@ here, not thirty.
      - met
      - 0.209 mV (at most 5) at ss_cold_high_supply
    * - ss_cold_high_supply
-     - ``comparator_threshold``
-     - met
-     - -1.76275 mV (at least -3.75, at most 3.75) at ss_cold_high_supply, 3sigma of 5 samples; 2 values from -1.7628 to 1.4911
-   * - ss_cold_high_supply
      - ``comparator_decision``
      - met
      - 1 flag (at least 1) at ss_cold_high_supply
@@ -82,10 +74,18 @@ here, not thirty.
      - ``comparator_decision_time``
      - met
      - 5.935 ns (at most 15) at ss_cold_high_supply
+   * - ss_cold_high_supply (5 samples)
+     - ``copy_match_random``
+     - met
+     - -1.335822 % (at least -1.5, at most 1.5) at ss_cold_high_supply, 3sigma of 5 samples; 2 values from -1.3358 to 1.0582
+   * - ss_cold_high_supply (5 samples)
+     - ``comparator_threshold``
+     - met
+     - -1.76275 mV (at least -3.75, at most 3.75) at ss_cold_high_supply, 3sigma of 5 samples; 2 values from -1.7628 to 1.4911
    * - ff_hot_low_supply
      - ``noise_b``
      - met
-     - 1.93651 pA rms (at most 5) at ff_hot_low_supply
+     - 1.93862 pA rms (at most 5) at ff_hot_low_supply
    * - ff_hot_low_supply
      - ``ctrl_phase_margin``
      - met
@@ -119,10 +119,6 @@ here, not thirty.
      - met
      - 2.99999 V (at least 2.9) at ff_hot_low_supply
    * - ff_hot_low_supply
-     - ``copy_match_random``
-     - met
-     - -1.156989 % (at least -1.5, at most 1.5) at ff_hot_low_supply, 3sigma of 5 samples; 2 values from -1.157 to 0.89927
-   * - ff_hot_low_supply
      - ``integrator_reset_we_held``
      - met
      - 4.28038 mV (at most 10) at ff_hot_low_supply; 4 values from 2.7309 to 4.2804
@@ -139,10 +135,6 @@ here, not thirty.
      - met
      - 0.28 mV (at most 5) at ff_hot_low_supply
    * - ff_hot_low_supply
-     - ``comparator_threshold``
-     - met
-     - -1.822631 mV (at least -3.75, at most 3.75) at ff_hot_low_supply, 3sigma of 5 samples; 2 values from -1.8226 to 1.701
-   * - ff_hot_low_supply
      - ``comparator_decision``
      - met
      - 1 flag (at least 1) at ff_hot_low_supply
@@ -150,10 +142,14 @@ here, not thirty.
      - ``comparator_decision_time``
      - met
      - 5.72 ns (at most 15) at ff_hot_low_supply
-   * - ff_hot_low_supply
-     - (the run)
-     - exit 1
-     - see its log
+   * - ff_hot_low_supply (5 samples)
+     - ``copy_match_random``
+     - met
+     - -1.157843 % (at least -1.5, at most 1.5) at ff_hot_low_supply, 3sigma of 5 samples; 2 values from -1.1578 to 0.89834
+   * - ff_hot_low_supply (5 samples)
+     - ``comparator_threshold``
+     - met
+     - -1.822631 mV (at least -3.75, at most 3.75) at ff_hot_low_supply, 3sigma of 5 samples; 2 values from -1.8226 to 1.701
    * - ss_passives_low
      - ``noise_b``
      - met
@@ -191,10 +187,6 @@ here, not thirty.
      - met
      - 3 V (at least 2.9) at ss_passives_low
    * - ss_passives_low
-     - ``copy_match_random``
-     - met
-     - -1.358276 % (at least -1.5, at most 1.5) at ss_passives_low, 3sigma of 5 samples; 2 values from -1.3583 to 1.0328
-   * - ss_passives_low
      - ``integrator_reset_we_held``
      - met
      - 3.98284 mV (at most 10) at ss_passives_low; 4 values from 2.8668 to 3.9828
@@ -208,12 +200,8 @@ here, not thirty.
      - -259.591 fC (at least -500, at most 500) at ss_passives_low; 2 values from -259.59 to 256.82
    * - ss_passives_low
      - ``comparator_kick_we``
-     - not measured
-     - we_kick_mv is 0.069 against at most 5 mV, so it seems not to be printed in mV; if it is right, give the [[bench]] as_printed = ["we_kick_mv"]
-   * - ss_passives_low
-     - ``comparator_threshold``
      - met
-     - -1.807977 mV (at least -3.75, at most 3.75) at ss_passives_low, 3sigma of 5 samples; 2 values from -1.808 to 1.5262
+     - 0.069 mV (at most 5) at ss_passives_low
    * - ss_passives_low
      - ``comparator_decision``
      - met
@@ -222,10 +210,14 @@ here, not thirty.
      - ``comparator_decision_time``
      - met
      - 6.73 ns (at most 15) at ss_passives_low
-   * - ss_passives_low
-     - (the run)
-     - exit 1
-     - see its log
+   * - ss_passives_low (5 samples)
+     - ``copy_match_random``
+     - met
+     - -1.358276 % (at least -1.5, at most 1.5) at ss_passives_low, 3sigma of 5 samples; 2 values from -1.3583 to 1.0328
+   * - ss_passives_low (5 samples)
+     - ``comparator_threshold``
+     - met
+     - -1.807977 mV (at least -3.75, at most 3.75) at ss_passives_low, 3sigma of 5 samples; 2 values from -1.808 to 1.5262
    * - ff_passives_high
      - ``noise_b``
      - met
@@ -263,10 +255,6 @@ here, not thirty.
      - met
      - 3.59999 V (at least 2.9) at ff_passives_high
    * - ff_passives_high
-     - ``copy_match_random``
-     - met
-     - -1.144324 % (at least -1.5, at most 1.5) at ff_passives_high, 3sigma of 5 samples; 2 values from -1.1443 to 0.91424
-   * - ff_passives_high
      - ``integrator_reset_we_held``
      - met
      - 2.81225 mV (at most 10) at ff_passives_high; 4 values from 2.1643 to 2.8123
@@ -283,10 +271,6 @@ here, not thirty.
      - met
      - 1.156 mV (at most 5) at ff_passives_high
    * - ff_passives_high
-     - ``comparator_threshold``
-     - met
-     - -1.820222 mV (at least -3.75, at most 3.75) at ff_passives_high, 3sigma of 5 samples; 2 values from -1.8202 to 1.7113
-   * - ff_passives_high
      - ``comparator_decision``
      - met
      - 1 flag (at least 1) at ff_passives_high
@@ -294,10 +278,14 @@ here, not thirty.
      - ``comparator_decision_time``
      - met
      - 4.988 ns (at most 15) at ff_passives_high
-   * - ff_passives_high
-     - (the run)
-     - exit 1
-     - see its log
+   * - ff_passives_high (5 samples)
+     - ``copy_match_random``
+     - met
+     - -1.144324 % (at least -1.5, at most 1.5) at ff_passives_high, 3sigma of 5 samples; 2 values from -1.1443 to 0.91424
+   * - ff_passives_high (5 samples)
+     - ``comparator_threshold``
+     - met
+     - -1.820222 mV (at least -3.75, at most 3.75) at ff_passives_high, 3sigma of 5 samples; 2 values from -1.8202 to 1.7113
 
-Rows not met: 1.
+Rows not met: 0.
 
