@@ -42,6 +42,7 @@ CROSSING_MISMATCH := copy_match comp_threshold
 
 crossings: rtl
 	mkdir -p build/crossings
+	git describe --always --dirty > build/crossings/commit
 	for corner in $(CROSSING_CORNERS); do \
 	  $(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 2 \
 	    --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1; \

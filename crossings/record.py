@@ -24,6 +24,11 @@ def read_log(path):
 
 
 def main(paths):
+    commit_path = os.path.join(os.path.dirname(paths[0]), "commit")
+    if not os.path.exists(commit_path):
+        raise SystemExit(f"{commit_path} is missing")
+    with open(commit_path) as handle:
+        commit = handle.read().strip()
     lines = [
         "Crossings",
         "=========",
@@ -31,7 +36,7 @@ def main(paths):
         "Written by ``crossings/record.py`` from the logs of ``make crossings``; do not",
         "edit by hand. Each block's shortest bench ran on the schematic at four",
         "crossings that no signed-off corner covers. Mismatch rows took five samples",
-        "here, not thirty.",
+        f"here, not thirty. The runs were made at commit {commit}.",
         "",
         ".. list-table::",
         "   :header-rows: 1",

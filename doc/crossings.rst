@@ -4,7 +4,7 @@ Crossings
 Written by ``crossings/record.py`` from the logs of ``make crossings``; do not
 edit by hand. Each block's shortest bench ran on the schematic at four
 crossings that no signed-off corner covers. Mismatch rows took five samples
-here, not thirty.
+here, not thirty. The runs were made at commit a92d4e1.
 
 .. list-table::
    :header-rows: 1
