@@ -44,4 +44,6 @@ cload_bit_out bit_out 0 20f
 cload_bit_valid bit_valid 0 20f
 cload_overload overload 0 20f
 
-.option method=gear maxord=2
+* KLU takes about a tenth off a channel run. It breaks .noise, which no
+* channel bench runs.
+.option method=gear maxord=2 klu

@@ -1,6 +1,7 @@
 Start-up with the logic supply 100 us after vdda
 * vdda ramps from zero, so the level shifters start from their power-up
-* capacitors. The double layer starts discharged.
+* capacitors. The double layer starts discharged and has charged by about
+* 50 us (startup_cell), so we is held from 60 us, before dvdd arrives.
 .param range_level=0 alt_level=0 clock_pulses=20000
 .include $ROOT/benches/channel_setup.inc
 .param vdda_ramp=10u dvdd_start=100u release_time=102u
@@ -17,8 +18,9 @@ save v(we) v(xchannel.vwe) v(xchannel.xcore.xgated_ref.src_gate_b) v(xchannel.xc
 + v(xchannel.xcore.xgated_ref.src_gate) v(xchannel.xcore.xgated_ref.snk_gate)
 tran 10n $&release uic
 let we_error = v(we) - v(xchannel.vwe)
-meas tran we_low min we_error from=20u to=$&release
-meas tran we_high max we_error from=20u to=$&release
+wrdata dvdd_late.txt we_error
+meas tran we_low min we_error from=60u to=$&release
+meas tran we_high max we_error from=60u to=$&release
 * a copy reaches we through a switch whose gate is low, and is dumped through one whose gate is low
 meas tran out_gate_min min v(xchannel.xcore.xgated_ref.src_gate_b) from=10u to=$&release
 meas tran out_gate_min_snk min v(xchannel.xcore.xgated_ref.snk_gate_b) from=10u to=$&release

@@ -18,6 +18,7 @@ tran 10n $&overload_stop
 meas tran overload_max max v(overload)
 let overload_raised = overload_max gt dvdd_level/2
 let we_error = v(we) - v(xchannel.vwe)
+wrdata overload.txt we_error v(bit_valid) v(overload)
 meas tran we_low min we_error from=$&held_from to=$&overload_stop
 meas tran we_high max we_error from=$&held_from to=$&overload_stop
 let we_deviation_mv = max(abs(we_low), abs(we_high))*1e3

@@ -19,15 +19,15 @@ The bitstream estimate after N loop periods is I = 600 nA · (2·N1/N − 1) · 
 
 | Block | File | Topology |
 |---|---|---|
-| `ctrl_amp` | `circuits/ctrl_amp.sp` | Two-stage Miller op-amp, PMOS input pair, class-A NMOS output stage |
-| `integrator` | `circuits/integrator.sp` | Two-stage Miller OTA with NMOS input pair, 10 pF MIM feedback capacitor, transmission-gate reset |
-| `comparator` | `circuits/comparator.sp` | StrongARM latch with NMOS input pair, buffered into a NOR SR latch, 5 V inverter on dvdd to the logic |
-| `gated_ref` | `circuits/gated_ref.sp` | Cascoded NMOS sink copy and wide-swing cascoded PMOS source copy of `iref`, four equal PMOS steering switches |
+| `ctrl_amp` | `circuits/ctrl_amp.sp` | Two-stage Miller op-amp, PMOS input pair, class-AB output with a floating control pair |
+| `integrator` | `circuits/integrator.sp` | Two-stage Miller OTA with NMOS input pair, 10 pF MIM feedback capacitor, two-step reset through 285 kohm then 55 kohm of poly |
+| `comparator` | `circuits/comparator.sp` | Cascoded NMOS preamplifier comparing `int_out` with `we`, StrongARM latch, NOR SR latch, 5 V inverter on dvdd to the logic |
+| `gated_ref` | `circuits/gated_ref.sp` | Cascoded NMOS sink copy and wide-swing cascoded PMOS source copy of `iref`, four equal PMOS steering switches, 50 ns RC into `we` |
 | `level_shift` | `circuits/level_shift.sp` | Cross-coupled PMOS pair with NMOS pull-downs, powering up with its output low |
 | `bias` | `circuits/bias.sp` | Beta-multiplier reference with start-up, gain-of-two `vwe` amplifier with equal poly resistors, `vdump` follower with 20 pF decoupling |
 | `core` | `circuits/core.sp` | Integrator, comparator, gated reference and level shifters |
 | `channel` | `circuits/channel.sp` | The analog blocks with the conversion control in d_cosim and kit cells at the logic boundary |
-| `conv_ctrl` | `rtl/conv_ctrl.sv` | Loop counter, gate windows, strobe, 64-period integrator reset, overload |
+| `conv_ctrl` | `rtl/conv_ctrl.sv` | Loop counter, gate windows, strobe, 64-period integrator reset, overload after 32 equal bits in range A and 12 in range B |
 
 The conversion control and its testbench are in `rtl/` and `tb/`. The benches are plain ngspice decks in `benches/`, with post-scripts for the loop and zero-input measurements in `benches/measure.py`. The design review is in `doc/design_review.rst` and the failures met on the way are in `doc/design_notes.rst`.
 
