@@ -57,21 +57,4 @@ xn_clear_b decision_b decision vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
 * a 5 V inverter on dvdd, driven rail to rail from vdda
 xp_out out decision_b dvdd dvdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; wide, since it has only 1.62 V of drive at ss
 xn_out out decision_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
-
-* WIRE LOADS
-cw_pre_tail pre_tail vss 3f
-cw_amp_p amp_p vss 3f
-cw_amp_n amp_n vss 3f
-cw_pair_p pair_p vss 2f
-cw_pair_n pair_n vss 2f
-cw_tail tail vss 2f
-cw_drain_p drain_p vss 1f
-cw_drain_n drain_n vss 1f
-cw_out_p out_p vss 2f
-cw_out_n out_n vss 2f
-cw_set set vss 2f
-cw_clear clear vss 2f
-cw_decision decision vss 2f
-cw_decision_b decision_b vss 2f
-cw_out out vss 3f
 .ends

@@ -130,6 +130,7 @@ drc off
 source [file join $root layout level_shift.tcl]
 source [file join $root layout gated_ref.tcl]
 source [file join $root layout integrator.tcl]
+source [file join $root layout comparator.tcl]
 
 # CORE
 # One row on shared rails: the gated reference, room for the integrator, the
@@ -190,7 +191,7 @@ foreach {name x} {gate_src 149.0 gate_src_b 157.9 gate_snk 167.6 gate_snk_b 176.
 
 # OUTPUT
 drc on
-foreach cell {level_shift gated_ref integrator core} {
+foreach cell {level_shift gated_ref integrator comparator core} {
     check_drc $cell
     load $cell
     gds write $cell
