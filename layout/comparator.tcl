@@ -17,6 +17,8 @@ proc lane {name y} {
     set lane_x($name) {}
 }
 
+# A riser shorter than 1 um is drawn as wide as the via2 pad, or the two
+# pads leave notches in metal2.
 proc riser {name x y} {
     global lane_y lane_x
     if {abs($y - $lane_y($name)) > 0.01} {
@@ -43,10 +45,9 @@ proc draw_lanes {} {
     }
 }
 
-# A device with the generator's own ring. Small devices are wired by hand
-# below, so the script keeps to the ring geometry of the generator: ring
-# centre lines at l/2 + 0.815 across and w/2 + 0.965 (nfet) or w/2 + 1.01
-# (pfet) along the gate.
+# A lone device in the generator's own ring. The ring's centre lines lie
+# l/2 + 0.815 from the device centre across the gate and w/2 + 0.965 (nfet)
+# or w/2 + 1.01 (pfet) along it.
 proc ringed {name kind x y w l} {
     device $name ${kind}_g5v0d10v5 $x $y w $w l $l nf 1 guard 1
 }
@@ -86,16 +87,18 @@ lane pre_tail 23.9
 lane inn 24.725
 lane pair_n_high 47.9
 lane pair_p_high 48.8
+lane clk_in 56.8
 lane vdda_low 59.6
 lane amp_n 60.5
 lane amp_p 61.4
-lane clk_low 62.3
+lane vdda_shield 62.3
+lane clk_tail 63.4
 
 # Latch
 lane vss_latch 72.0
 lane out_n_cross 80.86
-lane out_p_cross 81.76
-lane clk 82.66
+lane clk 81.76
+lane out_p_cross 82.66
 lane vdda_latch 86.2
 
 # Set-reset latch
@@ -168,8 +171,9 @@ foreach {net x} {pair_n 0.6 pair_p 1.3} {
     extend ${net}_low $x
     extend ${net}_high $x
 }
+# Both input lanes run as far, so each sees the same tail node
 extend inp 0.0
-extend inn 0.0
+extend inn 0.0 35.5
 
 # CASCODES
 # Gates on vdda, rings strapped on metal1 to the pair's ring.
@@ -188,9 +192,12 @@ foreach {name x source drain} {xcas_n 20.0 pair_n_high amp_n xcas_p 34.0 pair_p_
     vwire metal1 $x 46.8 $ring
 }
 vwire metal2 0.6 $lane_y(vdda_low) 113.8
-via via2 0.6 $lane_y(vdda_low)
 via via2 0.6 113.8
-extend vdda_low 0.6
+# The amplifier nodes run between two vdda lanes, with nothing switching beside them
+foreach name {vdda_low vdda_shield} {
+    via via2 0.6 $lane_y($name)
+    extend $name 0.6 61.0
+}
 
 # LOAD RESISTORS
 # xload_p (A) and xload_n (B) interleaved A B B A over 50 bars of 40 um
@@ -279,15 +286,11 @@ via via2 $tail_x 1.0
 
 # STRONGARM LATCH
 # Mirrored about x = 63. From the bottom: tail, input pair, latch NMOS and a
-# row of six PMOS (precharge of drain, precharge of out, latch). The NMOS
-# rings share their sides. Each latch PMOS sits over its latch NMOS with the
-# two gates strapped on metal1, and the straps cross over to the other side
-# on two short metal3 bars.
+# row of six PMOS (from the outside in: precharge of out, precharge of the
+# drain node, latch). The NMOS rings share their sides. Each latch PMOS sits
+# over its latch NMOS with the two gates strapped on metal1, and the straps
+# cross over to the other side on two short metal3 bars.
 set centre 63.0
-proc mirror {x} {
-    global centre
-    expr {2.0 * $centre - $x}
-}
 set tail_y 65.0
 set input_y 71.93
 set latch_y 78.86
@@ -300,9 +303,11 @@ set tail_drain [expr {$centre + 0.395}]
 via via1 $tail_drain [expr {$tail_y + 0.81}]
 vwire metal2 $tail_drain [expr {$tail_y + 0.81}] [expr {$input_y - 3.81}]
 set contact [gate_y nfet 2 $tail_y -1]
-rect metal1 [expr {$centre - 0.23}] [expr {$lane_y(clk_low) - 0.19}] [expr {$centre + 0.23}] [expr {$contact + 0.115}]
-via via1 $centre $lane_y(clk_low)
-riser clk_low $centre $lane_y(clk_low)
+rect metal1 [expr {$centre - 0.23}] [expr {$lane_y(clk_tail) - 0.19}] [expr {$centre + 0.23}] [expr {$contact + 0.115}]
+via via1 $centre $lane_y(clk_tail)
+riser clk_tail $centre $lane_y(clk_tail)
+# The lane runs on past both input gate risers, so each sees one crossing.
+extend clk_tail [expr {$centre + 2.0}]
 hwire metal2 [expr {$input_y - 3.81}] [expr {$centre - 1.355}] [expr {$centre + 1.355}]
 
 foreach side {-1 1} {
@@ -339,7 +344,8 @@ foreach side {-1 1} {
     set strap_high [expr {[gate_y pfet 1 $pmos_y -1] + 0.115}]
     rect metal1 [expr {$p_x - 0.23}] $strap_low [expr {$p_x + 0.23}] $strap_high
 
-    # Cross-coupling: the strap (gates, out_other) to the far inner strip
+    # Cross-coupling: this side's gate strap and the other side's drains
+    # meet on a metal3 bar
     set cross out_${suffix}_cross
     set stub [expr {$x + $side * 0.8}]
     hwire metal1 $lane_y($cross) $p_x $stub
@@ -388,27 +394,38 @@ rect nwell 54.75 82.875 71.25 86.845
 
 # NMOS rings to the vss spine
 via mcon 59.685 $lane_y(vss_latch)
-hwire metal1 $lane_y(vss_latch) 54.4 59.685 0.4
-via via1 54.4 $lane_y(vss_latch)
+hwire metal1 $lane_y(vss_latch) 53.95 59.685 0.4
+via via1 53.95 $lane_y(vss_latch)
 
-# clk from the input down the left side to the precharge lane
+# clk from its port to the tail and up to the precharge lane. It never
+# passes over the input pair: with the integrator in reset, we and the
+# integrator output float together for nanoseconds behind the solution
+# resistance, and 1 fF of strobe on each moves both by millivolts. It also
+# keeps away from ib, which biases the integrator.
+vwire metal2 52.9 $lane_y(clk_in) $lane_y(clk_tail)
+via via2 52.9 $lane_y(clk_in)
+via via2 52.9 $lane_y(clk_tail)
+extend clk_in 0.0 52.9
+extend clk_tail 52.9
 set clk_x [expr {$centre - 7.51}]
-vwire metal2 $clk_x $lane_y(clk_low) $lane_y(clk)
-via via2 $clk_x $lane_y(clk_low)
-extend clk_low 0.0 $clk_x
+vwire metal2 $clk_x $lane_y(clk_tail) $lane_y(clk)
+via via2 $clk_x $lane_y(clk_tail)
+extend clk_tail $clk_x
 
-# Supply spines: vss up the left of the column, vdda down its right
-vwire metal2 54.4 1.0 $lane_y(vss_nor)
-via via2 54.4 1.0
-via via2 54.4 $lane_y(vss_nor)
-extend vss_nor 54.4
-vwire metal2 72.7 $lane_y(vdda_latch) 113.8
-via via2 72.7 $lane_y(vdda_latch)
-via via2 72.7 113.8
-extend vdda_latch 72.7
+# Supply spines: vss up the left of the column, vdda down its right. Each
+# runs beside one latch output at the same spacing, so out_p and out_n see
+# the same load.
+vwire metal2 53.95 1.0 107.0
+via via2 53.95 1.0
+via via2 53.95 $lane_y(vss_nor)
+extend vss_nor 53.95
+vwire metal2 72.05 80.6 113.8
+via via2 72.05 $lane_y(vdda_latch)
+via via2 72.05 113.8
+extend vdda_latch 72.05
 
 # Latch outputs up both sides to the inverters
-foreach {net x} {out_n 53.6 out_p 71.6} {
+foreach {net x} {out_n 54.5 out_p 71.5} {
     vwire metal2 $x $lane_y(${net}_cross) $lane_y($net)
     via via2 $x $lane_y(${net}_cross)
     via via2 $x $lane_y($net)
@@ -419,7 +436,8 @@ foreach {net x} {out_n 53.6 out_p 71.6} {
 # SET-RESET LATCH
 # Six columns of a PMOS over an NMOS with strapped gates: the two inverters
 # outside, the NOR gates inside, mirrored like the latch above. The columns
-# stand 2.83 um apart because the NMOS thick-oxide implants need 0.7 um.
+# stand 2.83 um apart because neighbouring NMOS tip implants (hvntm) need
+# 0.7 um between them.
 set nor_n 104.9
 set nor_p 111.9
 set nor_pitch 2.83
@@ -502,11 +520,11 @@ set high [expr {[gate_y pfet 2 $out_p_y -1] + 0.115}]
 rect metal1 [expr {$out_x - 0.23}] $low [expr {$out_x + 0.23}] $high
 hwire metal1 9.0 65.2 $out_x
 stack 65.2 9.0 1 3
-hwire metal3 9.0 65.2 72.15 0.5
-via via2 72.15 9.0
-vwire metal2 72.15 9.0 $lane_y(decision_b)
-via via2 72.15 $lane_y(decision_b)
-extend decision_b 72.15
+hwire metal3 9.0 65.2 72.6 0.5
+via via2 72.6 9.0
+vwire metal2 72.6 9.0 $lane_y(decision_b)
+via via2 72.6 $lane_y(decision_b)
+extend decision_b 72.6
 set ring [expr {$out_p_y + [ring_half pfet 2]}]
 stack 65.5 $ring 0 2
 vwire metal2 65.5 $ring 17.6
@@ -524,6 +542,6 @@ pin dvdd metal3 0 17.0 1.0 18.2
 pin vss metal3 0 0 2.0 2.0
 pin inp metal3 0 [expr {$lane_y(inp) - 0.25}] 1.0 [expr {$lane_y(inp) + 0.25}]
 pin inn metal3 0 [expr {$lane_y(inn) - 0.25}] 1.0 [expr {$lane_y(inn) + 0.25}]
-pin clk metal3 0 [expr {$lane_y(clk_low) - 0.25}] 1.0 [expr {$lane_y(clk_low) + 0.25}]
+pin clk metal3 0 [expr {$lane_y(clk_in) - 0.25}] 1.0 [expr {$lane_y(clk_in) + 0.25}]
 pin out metal2 [expr {$drain - 0.15}] 0 [expr {$drain + 0.15}] 0.5
 pin ib metal3 0 [expr {$lane_y(ib) - 0.25}] 1.0 [expr {$lane_y(ib) + 0.25}]
