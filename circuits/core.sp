@@ -14,12 +14,4 @@ xgated_ref vdda dvdd vss iref vdump we gate_src gate_src_b gate_snk gate_snk_b g
 * The reset shifter is wired inverted, so its power-up state holds the integrator in reset.
 xls_strobe vdda dvdd vss strobe strobe_b strobe_hv strobe_hv_b level_shift
 xls_reset vdda dvdd vss int_rst_b int_rst reset_hv_b reset_hv level_shift
-
-* WIRE LOADS
-cw_we we vss 20f
-cw_out out vss 10f
-cw_vwe vwe vss 10f
-cw_vdump vdump vss 10f
-cw_strobe_hv strobe_hv vss 5f
-cw_reset_hv reset_hv vss 5f
 .ends

@@ -133,8 +133,8 @@ source [file join $root layout integrator.tcl]
 source [file join $root layout comparator.tcl]
 
 # CORE
-# One row on shared rails: the gated reference, room for the integrator, the
-# two control level shifters and room for the comparator.
+# One row on shared rails: the gated reference, the integrator, the two
+# control level shifters and the comparator.
 load core
 set core_width 480.0
 set core_height 115.0
@@ -152,6 +152,9 @@ foreach {name x} {xls_reset 365.0 xls_strobe 383.6} {
     getcell level_shift
     identify $name
 }
+box values [um [lindex $room(comparator) 0]] 0um [um [lindex $room(comparator) 0]] 0um
+getcell comparator
+identify xcomparator
 
 rect metal3 0 0 $core_width 2.0
 rect metal3 0 112.6 $core_width $core_height
@@ -175,17 +178,50 @@ vwire metal2 374.3 19.85 34.0
 via via2 374.3 34.0
 hwire metal3 34.0 359.0 374.3 0.5
 
+# Comparator inputs: inp from the integrator's output along the top, inn
+# from we over the integrator on metal5, both down the gap left of the
+# comparator. inn turns down on metal5 so that it never runs beside inp.
+hwire metal3 111.5 359.0 405.8 0.5
+via via2 405.8 111.5
+vwire metal2 405.8 23.075 111.5
+via via2 405.8 23.075
+hwire metal3 23.075 405.8 407.0 0.5
+stack 187.5 34.8 3 5
+hwire metal5 34.8 187.5 406.0 1.6
+vwire metal5 406.0 24.725 34.8 1.6
+stack 406.0 24.725 3 5
+hwire metal3 24.725 406.0 407.0 0.5
+
+# Comparator clock from the strobe shifter's strobe_hv
+vwire metal2 391.405 19.85 56.8
+via via2 391.405 56.8
+hwire metal3 56.8 391.405 407.0 0.5
+
+# Comparator bias from the integrator's ib, on metal5 under the dvdd jumper.
+# ib also biases the integrator, so it leaves metal5 before the level
+# shifters, whose outputs switch on metal4 below, and passes above them.
+stack 190.5 11.6 3 5
+hwire metal5 11.6 190.5 362.5 1.6
+stack 362.5 11.6 2 5
+vwire metal2 362.5 11.6 27.0
+via via2 362.5 27.0
+hwire metal3 27.0 362.5 406.5 0.5
+via via2 406.5 27.0
+vwire metal2 406.5 11.6 27.0
+via via2 406.5 11.6
+hwire metal3 11.6 406.5 407.0 0.5
+
 pin vdda metal3 0 112.6 2.0 $core_height
 pin dvdd metal3 [expr {$core_width - 1.0}] 17.0 $core_width 18.2
 pin vss metal3 0 0 2.0 2.0
+pin vwe metal2 257.85 0 258.15 0.5
 pin vdump metal3 189.0 35.45 190.0 35.95
 pin we metal3 189.0 34.55 190.0 35.05
-pin iref metal3 0 49.95 1.0 50.45
-pin vwe metal2 257.85 0 258.15 0.5
 pin out metal3 359.0 111.25 360.0 111.75
+pin iref metal3 0 49.95 1.0 50.45
 pin ib metal2 190.35 0 190.65 0.5
 foreach {name x} {gate_src 149.0 gate_src_b 157.9 gate_snk 167.6 gate_snk_b 176.5 \
-                  strobe 384.6 strobe_b 393.5 int_rst 374.9 int_rst_b 366.0} {
+                  strobe 384.6 strobe_b 393.5 int_rst 374.9 int_rst_b 366.0 comp 473.395} {
     pin $name metal2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] 0.5
 }
 
