@@ -32,6 +32,7 @@ layout:
 
 layout-png: layout
 	$(PYTHON_EXE) layout/render.py build/layout/gated_ref.gds doc/gated_ref_layout.png
+	$(PYTHON_EXE) layout/render.py build/layout/core.gds doc/core_layout.png --width 1600
 
 # The blocks' shortest benches at the crossings, outside CI. Mismatch rows take
 # five samples here. The record is rewritten from the logs.
