@@ -60,7 +60,7 @@ unit:
 demo: rtl
 	$(SIGNOFF) sim signoff/channel.toml loop_pos250 --corner tt
 
-signoff: rtl
+signoff: rtl layout
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 test: rtl unit signoff

@@ -28,14 +28,6 @@ rrange_b range_b_src range_b 1k
 valt_test alt_test_src 0 {alt_level*dvdd}
 ralt_test alt_test_src alt_test 1k
 
-* POWER-UP STATE
-* With dvdd off each level shifter latch has two DC solutions. These pick
-* the one that its power-up capacitors make.
-.nodeset v(xchannel.xcore.reset_hv)={vdd} v(xchannel.xcore.reset_hv_b)=0
-.nodeset v(xchannel.xcore.strobe_hv)=0 v(xchannel.xcore.strobe_hv_b)={vdd}
-.nodeset v(xchannel.xcore.xgated_ref.src_gate)=0 v(xchannel.xcore.xgated_ref.src_gate_b)={vdd}
-.nodeset v(xchannel.xcore.xgated_ref.snk_gate)=0 v(xchannel.xcore.xgated_ref.snk_gate_b)={vdd}
-
 * CHANNEL
 .include $ROOT/circuits/core.sp
 .include $ROOT/circuits/channel.sp

@@ -226,6 +226,13 @@ Benches
   removed it, since it moves no figure: ``loop_pos250`` at tt read
   +0.526 %FS with it and +0.526 %FS without, and took 293,000 time points and
   7.0 CPU-minutes instead of 453,000 and 10.
+- **Node sets on the level shifters.** The channel benches set the shifters'
+  outputs with ``.nodeset`` for the operating point. They never held: with
+  dvdd at zero the operating point put both outputs of every shifter near
+  2.75 V, which ``dvdd_late`` showed, and the extracted core names the inner
+  nets differently, so ngspice stopped on them. They are gone. dvdd still
+  rises 0.5 us into every run and the logic then holds the reset, long before
+  any reading.
 - **Bench times.** Stop times, clock counts and averaging windows were written
   for a 64-period hold. ``benches/timing.inc`` now gives the first
   ``bit_valid`` from the hold length, and every channel bench derives its
