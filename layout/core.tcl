@@ -180,14 +180,20 @@ hwire metal3 34.0 359.0 374.3 0.5
 
 # Comparator inputs: inp from the integrator's output along the top, inn
 # from we over the integrator on metal5, both down the gap left of the
-# comparator. inn turns down on metal5 so that it never runs beside inp.
+# comparator. we crosses at y 75, over the feedback capacitor's top plate
+# (we itself) and clear of the integrator's rst track at y 34: a reset edge
+# beside we for 80 um put 1.4 fF on it. It meets strobe_hv once, on metal5
+# over its metal2 riser, where the two couple least.
 hwire metal3 111.5 359.0 405.8 0.5
 via via2 405.8 111.5
 vwire metal2 405.8 23.075 111.5
 via via2 405.8 23.075
 hwire metal3 23.075 405.8 407.0 0.5
 stack 187.5 34.8 3 5
-hwire metal5 34.8 187.5 406.0 1.6
+vwire metal5 187.5 34.8 75.0 1.6
+hwire metal5 75.0 187.5 385.0 1.6
+vwire metal5 385.0 34.8 75.0 1.6
+hwire metal5 34.8 385.0 406.0 1.6
 vwire metal5 406.0 24.725 34.8 1.6
 stack 406.0 24.725 3 5
 hwire metal3 24.725 406.0 407.0 0.5
