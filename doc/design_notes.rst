@@ -185,6 +185,34 @@ Noise
   which drove the integrator past its rail through the 100 Mohm DC path in
   ``noise_b_cell``. The bench's noiseless input source now supplies it.
 
+Core layout
+-----------
+
+- **Latch deciding one way.** On the extracted comparator every decision came
+  out the same. The clock lane ran beside ``amp_p`` across the whole cell
+  (5.35 fF against 0.19 fF to ``amp_n``), so each strobe kicked one latch
+  input by about 0.25 V. The clock now runs apart, and vdda lanes shield both
+  amplifier nodes.
+- **Clock onto the input pair and onto ib.** With the integrator in reset,
+  ``we`` and ``int_out`` float together behind the 5 kohm, so a fraction of a
+  femtofarad from the clock is millivolts. A clock lane over the input pair
+  (0.7 fF to each input) and one beside ``ib`` (1.3 fF, which biases the
+  integrator too) each moved ``we`` by 8 mV. The clock now enters over the
+  cascodes' gate contacts, clear of both.
+- **Reset track under we.** A first metal5 route of ``we`` lay over the
+  integrator's reset track (1.4 fF). It now crosses over the feedback
+  capacitor's own ``we`` plate.
+- **Unequal latch outputs.** ``out_n`` ran beside the vss spine and ``out_p``
+  beside ``decision_b``. Both now run beside a supply spine at the same
+  spacing (12.62 and 12.16 fF).
+- **DRC and LVS on the comparator.** Generated li rings of unequal height
+  cannot partly overlap, neighbouring 5 V NMOS need 0.7 um between tip
+  implants, and metal2 risers under 1 um left notches. The latch PMOS rings
+  had no metal path to vdda until a via stack joined them.
+- **Feedback capacitor reads high.** Magic adds its metal4-over-metal3
+  overlap capacitance across every MIM on top of the device, about 4.5 % on
+  the 10 pF. It is the kit's extraction, so we keep it.
+
 Conversion control
 ------------------
 

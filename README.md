@@ -59,11 +59,27 @@ All figures are from the schematic: every analog block as transistors with estim
 
 One 256-cycle loop run (330 us of simulated time) takes about 10 minutes of one core at tt.
 
+## Pins
+
+| Pin | Range | Note |
+|---|---|---|
+| `vdda` | 3.0 to 3.6 V | analog supply |
+| `dvdd` | 1.62 to 1.95 V | logic supply; may come up after vdda, the level shifters then hold the copies dumped and the integrator in reset |
+| `vredox` | 1.0 V | redox reference; `we` is held at twice it |
+| `iref` | 600 nA in, pin at 2.37 to 2.58 V | the pin sits at 2.49 V at tt, 2.58 V at ss_cold and 2.37 V at ff_hot (`copy_match`); feed it from a cascoded source, since a plain PMOS pair on vdda moves the copies by up to 0.8 % |
+| `clk` | 32 MHz, dvdd levels | |
+| `we`, `re`, `ce` | | working, reference and counter electrodes |
+
+## Layout
+
+The core (integrator, comparator, gated reference and level shifters) is drawn by `layout/core.tcl` from the kit's device generators, one block a file in `layout/`. `make layout` writes it under `build/layout/`, and `make layout-png` renders `doc/core_layout.png`. The core is 480 by 115 um. The copy stacks are common-centroid arrays with dummies inside one guard ring each, and the input pairs of the integrator and comparator are interdigitated or crossed with dummies. `signoff/core.toml` judges DRC, LVS and extraction of every drawn cell, with one row on the extracted core, and every channel bench in `signoff/channel.toml` simulates the extracted core.
+
 ## Use
 
-The project needs the `signoff` command, which is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off. It also needs ngspice with XSPICE d_cosim, Icarus Verilog, GNU make and Python 3 with pytest, NumPy and SciPy, which `.ci/run` installs.
+The project needs the `signoff` command, which is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off. It also needs ngspice with XSPICE d_cosim, Icarus Verilog, Magic with the kit's rules, GNU make and Python 3 with pytest, NumPy and SciPy, which `.ci/run` installs or checks.
 
 - `make demo` runs the channel at +250 nA in range A at the typical corner and prints the bitstream current and its error.
+- `make crossings` runs each block's shortest bench at four crossings of process, supply, temperature and passives that no signed-off corner covers, outside CI, and rewrites `doc/crossings.rst`.
 - `make test` runs what CI runs: it builds the logic, runs the unit tests of the measurement code, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
 
 Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending` with their reasons.
