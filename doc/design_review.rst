@@ -211,8 +211,9 @@ Review of the first cut
      - The fault patches ``layout/gated_ref.tcl`` as well, and its build
        redraws the layout. Both views lose the same segment, so LVS still
        matches and the extracted core carries the fault.
-     - fault ``sink_stack_segment`` on ``zero_error_b``; the layout fault
-       ``cascode_width_layout`` on the core's LVS
+     - fault ``sink_stack_segment`` on the extracted core's
+       ``core_copy_match``; the layout fault ``cascode_width_layout`` on the
+       core's LVS
    * - R23
      - Overload after 64 equal bits lets the integrator saturate in range B
        and the electrode go for about 33 us.
