@@ -17,6 +17,14 @@ xload_n vdda amp_n vss sky130_fd_pr__res_high_po_0p35 l=1000 ; matches xload_p
 xhold_p amp_p vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; about 50 fF against the latch's kick
 xhold_n amp_n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; matches xhold_p
 
+* SWING CLAMPS
+* With the inputs far apart the whole tail runs through one load, which would
+* pull that cascode into triode and let the latch kick its pair drain and so
+* the input. Each clamp holds its node about 0.25 V above the cascode source
+* and is off by several hundred mV when the inputs are close.
+xclamp_p vdda vdda amp_p vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; 8x the cascode's W/L, so it clamps above the cascode's knee
+xclamp_n vdda vdda amp_n vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; matches xclamp_p
+
 * STRONGARM LATCH
 * clk low precharges every node to vdda, clk high evaluates.
 * out_n falls first when amp_p is above amp_n.
