@@ -191,6 +191,24 @@ foreach {name x source drain} {xcas_n 20.0 pair_n_high amp_n xcas_p 34.0 pair_p_
     via mcon $x $ring
     vwire metal1 $x 46.8 $ring
 }
+
+# SWING CLAMPS
+# Gate and drain on vdda, source up to its amplifier node. Each amplifier
+# node crosses clk_in once more here, the two alike.
+foreach {name x source} {xclamp_n 42.0 amp_n xclamp_p 47.0 amp_p} {
+    ringed $name nfet $x $cascode_y 4 1
+    via via1 [expr {$x - 0.645}] [expr {$cascode_y - 0.81}]
+    riser $source [expr {$x - 0.645}] [expr {$cascode_y - 0.81}]
+    via via1 [expr {$x + 0.645}] [expr {$cascode_y + 0.81}]
+    riser vdda_low [expr {$x + 0.645}] [expr {$cascode_y + 0.81}]
+    set contact [gate_y nfet 4 $cascode_y 1]
+    via via1 $x $contact
+    riser vdda_low $x $contact
+    set ring [expr {$cascode_y - [ring_half nfet 4]}]
+    via mcon $x $ring
+    vwire metal1 $x 46.8 $ring
+}
+
 vwire metal2 0.6 $lane_y(vdda_low) 113.8
 via via2 0.6 113.8
 # The amplifier nodes run between two vdda lanes, with nothing switching beside them
