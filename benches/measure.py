@@ -276,6 +276,35 @@ def segment_figures(table, threshold, input_na, ranges):
 
 GAIN_PERIODS = 16
 IREF_A = IREF_NA * 1e-9
+CAL_DELAY_S = 18e-6
+CAL_CHARGE_C = 40e-15
+CAL_SETTLE_S = 10e-6
+
+
+def feedback_from_pulse(table, threshold, delay=CAL_DELAY_S):
+    """Feedback capacitance from a known charge CAL_CHARGE_C put into we `delay`
+    after the clock edge of the first bit_valid, read half a microsecond before
+    it and CAL_SETTLE_S after it."""
+    starts, _ = sample_bits(table["time"], table["bit_valid"], table["bit_out"], threshold)
+    if len(starts) == 0:
+        raise MeasureError("no bit_valid")
+    edges = rising_edges(table["time"], table["clk"], threshold)
+    before = edges[edges <= starts[0]]
+    if before.size == 0:
+        raise MeasureError("no clock edge before the first bit_valid")
+    start = before[-1] + delay
+    first, last = start - 0.5e-6, start + CAL_SETTLE_S
+    if edges[-1] > first or last > table["time"][-1]:
+        raise MeasureError("the calibration charge does not fall after the clock stops and inside the record")
+    we = np.interp([first, last], table["time"], table["we"])
+    out = np.interp([first, last], table["time"], table["int_out"])
+    swing = (out[1] - we[1]) - (out[0] - we[0])
+    if abs(swing) < 1e-4:
+        raise MeasureError("the calibration charge did not move the integrator")
+    feedback = (DOUBLE_LAYER_F * (we[1] - we[0]) - CAL_CHARGE_C) / swing
+    if feedback <= 0:
+        raise MeasureError("the calibration charge moved the integrator the wrong way")
+    return feedback
 
 
 def window_charge_figures(table, feedback_f, threshold):

@@ -1,5 +1,4 @@
 import os
-import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -7,24 +6,15 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
 COLUMNS = ["clk", "bit_out", "bit_valid", "we", "int_out"]
-
-
-def feedback_capacitance(log_path):
-    if not os.path.exists(log_path):
-        raise measure.MeasureError(f"{log_path} is missing")
-    with open(log_path) as log:
-        found = re.findall(r"^feedback_pf = ([-+0-9.eE]+)\s*$", log.read(), re.MULTILINE)
-    if len(found) != 1:
-        raise measure.MeasureError(f"feedback_pf printed {len(found)} times in {log_path}")
-    return float(found[0]) * 1e-12
+CALIBRATION_DELAY_S = 130e-6
 
 
 def main():
-    folder = measure.run_dir()
-    table = measure.read_table(os.path.join(folder, "zero.txt"), COLUMNS)
-    dvdd = float(os.environ.get("SIGNOFF_DVDD", "1.8"))
-    feedback = feedback_capacitance(os.path.join(folder, "run.log"))
-    figures = measure.zero_error_figures(table, feedback, threshold=dvdd / 2)
+    table = measure.read_table(os.path.join(measure.run_dir(), "zero.txt"), COLUMNS)
+    threshold = float(os.environ.get("SIGNOFF_DVDD", "1.8")) / 2
+    feedback = measure.feedback_from_pulse(table, threshold, delay=CALIBRATION_DELAY_S)
+    figures = {"feedback_pf": feedback * 1e12}
+    figures.update(measure.zero_error_figures(table, feedback, threshold))
     measure.print_figures(figures)
 
 

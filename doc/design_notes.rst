@@ -107,6 +107,17 @@ Comparator
   against a 0.1 ns step. The channel benches keep the default, so in them a
   decision on less than about 1 mV can come out wrong. That acts like a
   threshold error under one range B window, which the loop tolerates.
+- **Kick with the inputs far apart.** In range B overload the integrator
+  output climbs hundreds of mV above ``we``, and every strobe edge kicked
+  ``we`` by up to 8.4 mV (``overload_b_source``, +500 nA, ff_hot). With the
+  whole tail current in one 0.94 Mohm load, that side's node fell below its
+  cascode's source plus saturation voltage, the cascode went into triode, and
+  the latch's kick reached the conducting input device's drain and through
+  its gate-drain capacitance ``we``, directly or by way of ``int_out`` and the
+  feedback capacitor. NMOS clamps from vdda now stop each node about 0.25 V
+  above its cascode's source (``comp_kick_far``: 2.5 to 6.7 mV before, 0.26
+  to 0.46 mV after, schematic). A short wide clamp (5/0.5) leaked at a 1 V
+  drop and moved the balanced nodes 45 mV; 4/1 moves them 0.3 mV.
 - **Deck slips.** A ``>`` in an ngspice ``let`` redirects the output to a
   file, which gave a false threshold of -2.36 mV; the decks use ``gt`` and
   ``lt``. A loop variable named ``strobe`` hid the node ``v(strobe)``.

@@ -291,3 +291,39 @@ def test_window_charge_needs_the_clock_through_the_readings():
     table["clk"] = np.where(keep, table["clk"], 0.0)
     with pytest.raises(measure.MeasureError):
         measure.window_charge_figures(table, 10e-12, THRESHOLD)
+
+
+def calibrated_gain_table(feedback_f, source_fc, sink_fc, cal_fc=40.0):
+    """16 alternating windows, the clock stopped at count 15 of the 17th period, then
+    cal_fc put into we 18 us after the first window; int_out answers with feedback_f."""
+    table = gain_table(source_fc, sink_fc)
+    time = table["time"]
+    first = 20e-6 + 1e-9
+    stop = first + (16 * 32 + 15 + 0.5) * CLOCK
+    table["clk"] = np.where(time < stop, table["clk"], 0.0)
+    table["bit_valid"] = np.where(time < first + 16e-6 - CLOCK, table["bit_valid"], 0.0)
+    charge = np.zeros_like(time)
+    for index in range(16):
+        start = first + index * 1e-6
+        ramp = np.clip((time - start) / CLOCK, 0.0, 1.0)
+        charge += ramp * (source_fc if index % 2 else -sink_fc) * 1e-15
+    charge += np.clip((time - first - 18e-6) / 2e-6, 0.0, 1.0) * cal_fc * 1e-15
+    table["int_out"] = table["we"] - charge / feedback_f
+    return table
+
+
+@pytest.mark.parametrize("feedback_f", [10e-12, 10.5e-12])
+def test_feedback_from_pulse_finds_the_capacitor_and_corrects_the_gain(feedback_f):
+    nominal_fc = 600e-9 * CLOCK * 1e15
+    table = calibrated_gain_table(feedback_f, 1.01 * nominal_fc, 1.01 * nominal_fc)
+    found = measure.feedback_from_pulse(table, THRESHOLD)
+    assert found == pytest.approx(feedback_f, rel=1e-3)
+    assert measure.window_charge_figures(table, found, THRESHOLD)["error_pct"] == pytest.approx(1.0, abs=0.05)
+
+
+def test_feedback_from_pulse_fails_without_the_pulse():
+    nominal_fc = 600e-9 * CLOCK * 1e15
+    for cal_fc in (0.0, -40.0):
+        table = calibrated_gain_table(10e-12, nominal_fc, nominal_fc, cal_fc=cal_fc)
+        with pytest.raises(measure.MeasureError):
+            measure.feedback_from_pulse(table, THRESHOLD)
