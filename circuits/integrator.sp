@@ -36,17 +36,19 @@ xslow out step vss sky130_fd_pr__res_high_po_0p35 l=230 ; 230 kohm
 xfinal step path vss sky130_fd_pr__res_high_po_0p35 l=55 ; 55 kohm
 xresetp path gate_b in vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; on the input side, so the bypass injects into out
 xbypassp out late_b step vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; 8 kohm against 230 kohm
-xbypassn out late step vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; helps below 2 V
 
 * SLOW GATE DRIVE
-* A 250 nA copy of ib pulls the switch gate down over about 1.5 us, so the
-* switch turns on over hundreds of ns and the charge on its far node reaches
-* the electrode slowly enough for the amplifier. The switch is a PMOS alone
-* because an NMOS beside it would turn on at once at the inverter's threshold.
-xgatebp gate_b rst vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xgatebn gate_b rst starve vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xgatestarve starve ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; a quarter of xbias
-xgatecap gate_b vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 100 fF, sets the ramp
+* The switch gate moves slowly both ways, so the switch's channel charge and
+* gate coupling reach the electrode slowly enough for the amplifier. A
+* 550 nA copy of ib pulls it down over about 1.5 us, and a long PMOS pulls it
+* up over about 200 ns, which leaves the switch off well inside the first
+* loop period. The switch is a PMOS alone because an NMOS beside it would
+* turn on at once at the inverter's threshold.
+xgatebp pullup rst vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; rst steps pullup, not gate_b
+xgateweak gate_b vss pullup vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=7 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; sets the rise
+xgatebn gate_b rst starve vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; little channel charge into starve and ib
+xgatestarve starve ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.2 l=2 as=0.64 ad=0.64 ps=4.98 pd=4.98 ; 0.55 of xbias
+xgatecap gate_b vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 200 fF, sets both ramps and swallows the rst edge
 xgatep gate gate_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xgaten gate gate_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
@@ -56,10 +58,18 @@ xgaten gate gate_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 as=0.12 ad=0.
 * with the slow step.
 xprecharge delay gate vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xdelayswitch delay gate sink vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdelaysink sink ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=5 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; a tenth of xbias
+xdelaysink sink ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2.8 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; about 100 nA, a small gate so the precharge step on sink stays off ib
 xdelaycap delay vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23 ; 1.1 pF, 25 us at 100 nA to the trip point
 xlatep late delay vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=10 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; little current through the slow crossing
 xlaten late delay vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xlatebp late_b late vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xlatebn late_b late vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* BYPASS GATE
+* In the second step late_b is pulled to gate_b rather than to vss, so the
+* bypass opens with the reset switch on the slow ramp. Once late falls the
+* bypass is already off, and the 50 fF keeps the last rise of late_b gentle.
+* The capacitor goes to gate_b rather than vss, so its charge stays between
+* the two nodes when the second step starts and does not lift gate_b.
+xlatebp late_b late vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; weak, its crossing current flows into gate_b
+xlatebn late_b late gate_b vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; short, little coupling from late
+xlatecap late_b gate_b sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 50 fF
 .ends
