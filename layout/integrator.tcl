@@ -103,13 +103,12 @@ track out_bias 13.4
 track starve 14.3
 track sink 15.2
 track gate_b 19.0
-track late 19.9
 track late_b 20.8
-track vss_switch 23.5
 track gate 26.2
 track delay 26.2
 track late_joint 26.2
 track out_switch 30.1
+track pullup 30.1
 track step 31.0
 track vdda 32.0
 track rst 34.0
@@ -145,14 +144,14 @@ foreach x {1.5 20.2} {
 # their gates on the ib track.
 set bias_y 7.0
 foreach {name x w l nf drain} {xbias 4.5 4 2 1 ib xtail 13.5 4 2 4 tail_bias \
-                                 xsink 36.0 4 2 12 out_bias xgatestarve 54.5 1 2 1 starve \
-                                 xdelaysink 62.0 1 5 1 sink} {
+                                 xsink 36.0 4 2 12 out_bias xgatestarve 54.5 2.2 2 1 starve \
+                                 xdelaysink 62.0 0.42 2.8 1 sink} {
     lone $name nfet $x $bias_y $w $l $nf
     set pitch [expr {$l + 0.29}]
     set first [expr {$x - $nf * $pitch / 2.0}]
     set gate_y [expr {$bias_y + $w / 2.0 + 0.275}]
-    set upper [expr {$bias_y + ($w > 1 ? $w / 2.0 - 0.7 : 0.0)}]
-    set lower [expr {$bias_y - ($w > 1 ? $w / 2.0 - 0.7 : 0.0)}]
+    set upper [expr {$bias_y + ($w > 2.5 ? $w / 2.0 - 0.7 : 0.0)}]
+    set lower [expr {$bias_y - ($w > 2.5 ? $w / 2.0 - 0.7 : 0.0)}]
     for {set strip 0} {$strip <= $nf} {incr strip} {
         set strip_x [expr {$first + $strip * $pitch}]
         if {$strip % 2 == 0} {
@@ -275,18 +274,6 @@ via mcon 90.935 27.5
 via via1 90.935 27.5
 drop vdda 90.935 27.5
 
-lone xbypassn nfet 96.0 23.5 1 0.5
-via via1 95.605 23.5
-drop step 95.605 23.5
-via via1 96.395 23.5
-drop out_switch 96.395 23.5
-rect metal1 95.77 21.0 96.23 22.725
-via via1 96.0 21.2
-drop late 96.0 21.2
-via mcon 97.065 23.5
-via via1 97.065 23.5
-drop vss_switch 97.065 23.5
-
 # OUTPUT AND SUPPLY SPINES
 # out on metal2 from the sink up to the output track, vss from the rail to
 # the middle of the cell.
@@ -296,7 +283,7 @@ foreach name {out_bias out_switch out_reset out_miller out} {
     reach $name 99.0
 }
 vwire metal2 100.0 1.0 58.0
-foreach name {vss_rail vss_switch vss} {
+foreach name {vss_rail vss} {
     via via2 100.0 $track_y($name)
     reach $name 100.0
 }
@@ -314,21 +301,19 @@ via via2 169.5 $track_y(vdda_rail)
 reach vdda 169.5
 
 # TIMING
-# Five inverters from rst to late_b, each a PMOS over an NMOS: gate_b,
-# gate, delay, late and late_b. Inputs join between the rows on metal1 and
-# outputs on metal2 over both drains.
+# Three inverters, gate, delay and late, each a PMOS over an NMOS, with the
+# gate_b and late_b stages on either side. Inputs join between the rows on
+# metal1 and outputs on metal2 over both drains.
 set p_y 29.0
 set n_y 23.5
 set joint_y 26.2
 foreach {stage x w l output input n_source} {
-    gate_b 105.0 0.42 2 gate_b rst starve
     gate 114.5 0.42 8 gate gate_b vss
     delay 123.0 1 0.5 delay gate sink
     late 132.5 0.42 10 late delay vss
-    late_b 146.0 0.42 8 late_b late vss
 } {
-    set p_name [dict get {gate_b xgatebp gate xgatep delay xprecharge late xlatep late_b xlatebp} $stage]
-    set n_name [dict get {gate_b xgatebn gate xgaten delay xdelayswitch late xlaten late_b xlatebn} $stage]
+    set p_name [dict get {gate xgatep delay xprecharge late xlatep} $stage]
+    set n_name [dict get {gate xgaten delay xdelayswitch late xlaten} $stage]
     lone $p_name pfet $x $p_y $w $l
     lone $n_name nfet $x $n_y $w $l
     set terminal [expr {$l / 2.0 + 0.145}]
@@ -370,15 +355,74 @@ foreach {stage x w l output input n_source} {
     set inputs($stage) $input_x
 }
 
+# GATE_B STAGE
+# xgatebp feeds pullup, which reaches gate_b through xgateweak, and xgatebn
+# pulls gate_b down to the starve sink.
+lone xgatebp pfet 105.0 $p_y 0.42 2
+set ring [ring_to_source pfet 105.0 $p_y 2]
+via via1 $ring $p_y
+drop vdda $ring $p_y
+via via1 106.145 $p_y
+drop pullup 106.145 $p_y
+
+lone xgatebn nfet 105.0 $n_y 0.42 0.5
+via mcon 103.935 $n_y
+via via1 103.935 $n_y
+drop vss_rail 103.935 $n_y
+via via1 104.605 $n_y
+drop starve 104.605 $n_y
+via via1 105.395 $n_y
+drop gate_b 105.395 $n_y
+rect metal1 104.77 23.87 105.23 28.585
+via via1 105.0 $joint_y
+set inputs(gate_b) 105.0
+
+# LATE_B STAGE
+# The long xlatebp has its drain on the left, next to xlatebn, and its
+# source on the right. xlatebn pulls late_b to gate_b.
+lone xlatebp pfet 150.5 $p_y 0.42 20
+via via1 140.355 $p_y
+drop late_b 140.355 $p_y
+via mcon 161.315 $p_y
+hwire metal1 $p_y 160.645 161.315 0.4
+via via1 161.315 $p_y
+drop vdda 161.315 $p_y
+
+lone xlatebn nfet 144.0 $n_y 0.42 0.5
+via mcon 142.935 $n_y
+via via1 142.935 $n_y
+drop vss_rail 142.935 $n_y
+via via1 143.605 $n_y
+drop gate_b 143.605 $n_y
+via via1 144.395 $n_y
+drop late_b 144.395 $n_y
+rect metal1 143.77 23.87 144.23 28.585
+hwire metal1 $joint_y 142.0 144.0 0.4
+via via1 142.0 $joint_y
+set inputs(late_b) 142.0
+
+# WEAK PULL-UP
+# xgateweak sits below xlatebp, gate on vss and ring on vdda.
+lone xgateweak pfet 156.0 $n_y 0.42 7
+via mcon 151.685 $n_y
+via via1 151.685 $n_y
+drop vdda 151.685 $n_y
+via via1 152.355 $n_y
+drop pullup 152.355 $n_y
+via via1 159.645 $n_y
+drop gate_b 159.645 $n_y
+via via1 156.0 22.97
+drop vss_rail 156.0 22.97
+
 # Separate 5 V n-wells need 2 um between them, so neighbours share one.
-rect nwell 102.71 27.305 151.29 30.695
+rect nwell 102.71 27.305 161.79 30.695
+rect nwell 151.21 21.805 160.79 30.695
 rect nwell 85.96 25.015 93.54 29.985
 
 # Timing nets
 vwire metal2 $inputs(gate_b) $joint_y $track_y(rst)
 via via2 $inputs(gate_b) $track_y(rst)
 reach rst $inputs(gate_b) $width
-drop gate_b $outputs(gate_b) $n_y
 drop gate_b $inputs(gate) $joint_y
 foreach {name from to} [list gate $outputs(gate) $inputs(delay) \
                              delay $outputs(delay) $inputs(late) \
@@ -387,19 +431,30 @@ foreach {name from to} [list gate $outputs(gate) $inputs(delay) \
     via via2 $to $joint_y
     reach $name $from $to
 }
-drop late $outputs(late) $n_y
-drop late_b $outputs(late_b) $n_y
 
-# GATE CAPACITOR
-# Bottom plate to the vss rail through its metal4 strip, top plate up to gate_b.
-set gate_cap_x 108.0
-set gate_cap_y 7.2
-device xgatecap cap_mim_m3_1 $gate_cap_x $gate_cap_y w 7 l 7
-set strip [expr {$gate_cap_x + 4.17}]
-vwire metal4 $strip 1.0 [expr {$gate_cap_y - 3.4}] 0.48
+# GATE CAPACITORS
+# Bottom plates reach their nets through the metal4 strips, the gate
+# capacitor's to the vss rail, the late_b capacitor's up to gate_b. The top
+# plates go up to gate_b and late_b.
+set gate_cap_x 112.0
+set gate_cap_y 8.5
+device xgatecap cap_mim_m3_1 $gate_cap_x $gate_cap_y w 10 l 10
+set strip [expr {$gate_cap_x + 5.67}]
+vwire metal4 $strip 1.0 [expr {$gate_cap_y - 4.9}] 0.48
 via via3 $strip 1.0
-vwire metal4 $outputs(gate_b) [expr {$gate_cap_y + 3.0}] $track_y(gate_b) 0.5
-via via3 $outputs(gate_b) $track_y(gate_b)
+vwire metal4 109.0 [expr {$gate_cap_y + 4.5}] $track_y(gate_b) 0.5
+via via3 109.0 $track_y(gate_b)
+reach gate_b 109.0
+
+set late_cap_x 124.0
+device xlatecap cap_mim_m3_1 $late_cap_x $gate_cap_y w 5 l 5
+set strip [expr {$late_cap_x + 3.17}]
+vwire metal4 $strip [expr {$gate_cap_y + 2.4}] $track_y(gate_b) 0.48
+via via3 $strip $track_y(gate_b)
+reach gate_b $strip
+vwire metal4 123.0 [expr {$gate_cap_y + 2.0}] $track_y(late_b) 0.5
+via via3 123.0 $track_y(late_b)
+reach late_b 123.0
 
 # DELAY CAPACITOR
 set delay_cap_x 153.5
