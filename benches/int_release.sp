@@ -7,9 +7,9 @@ Integrator reset release with the Randles cell
 
 * TEST CASE
 * The reset is held from the operating point, in its second step, with the
-* cell current flowing through it. rst reaches the integrator as the core
-* drives it: kit cells on dvdd into the reset level shifter. The integrator
-* itself stays at the top level, so its inner nets can be probed.
+* cell current flowing through it. rst reaches the integrator as in the core,
+* from kit cells on dvdd through the reset level shifter. The integrator
+* itself stays at the top level, so that its inner nets can be probed.
 .subckt release_case vdda dvdd rst_raw ce we ref out reset_hv ib params: cell_current=0
 ibias vdda ib 1u
 vsource ref_source 0 2.0
