@@ -38,7 +38,7 @@ layout-png: layout
 # two runs: nominal, then the mismatch rows with five samples. The record is
 # rewritten from the logs.
 CROSSING_CORNERS := ss_cold_high_supply ff_hot_low_supply ss_passives_low ff_passives_high
-CROSSING_BENCHES := ctrl_loop int_loop int_reset vwe_loop vdump_loop bias_startup psr_we noise_b ls_switch comp_kick comp_decision
+CROSSING_BENCHES := ctrl_loop int_loop int_reset int_release vwe_loop vdump_loop bias_startup psr_we noise_b ls_switch comp_kick comp_kick_far comp_decision
 CROSSING_MISMATCH := copy_match comp_threshold
 
 crossings: rtl

@@ -68,6 +68,19 @@ Integrator
   7 mV in 2 ns, from the ``rst`` edge and the charge of the resistor's end
   node. The input-side switch is now a PMOS alone whose gate is pulled down by
   a 250 nA copy of ``ib`` into 100 fF, so it turns on over a few hundred ns.
+- **Release kick.** The reset switch opened in about 25 ns, and its channel
+  charge reached ``we`` through the 5 kohm: 5.99 mV in ``loop_pos400`` at
+  ff_hot, the worst period of that run. A long PMOS (0.42/7) now pulls its
+  gate up over 170 to 270 ns, and the bypass switch's gate follows the same
+  ramp (``int_release``: 2.6 to 4.4 mV before, 0.35 to 1.41 mV after). The
+  bypass NMOS went, since its fast edge kicked ``we`` through the feedback
+  capacitor by 3 to 4 mV and it barely conducts near 2 V.
+- **Side effects of the slow release.** A 50 fF capacitor from ``late_b`` to
+  vss pushed charge into the switch gate when the second step began and
+  opened the switch part way (up to 1.13 V at ff_hot). It now sits between
+  ``late_b`` and the switch gate. The ``rst`` edge and the delay precharge
+  moved ``ib`` by 2 to 4 mV through the gate drive's devices, which were
+  shortened and shrunk.
 - **Bench step.** A 0.1 mV ripple at 25 MHz in ``int_reset`` came from the
   20 ns maximum step, not from the circuit. The bench steps at 5 ns.
 
