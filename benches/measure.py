@@ -158,6 +158,18 @@ def rising_edges(time, value, threshold):
     return time[np.flatnonzero(~high[:-1] & high[1:]) + 1]
 
 
+def first_gate_edge(table, threshold):
+    """Bit pulses, clock rising edges and the clock edge that raised the first bit_valid."""
+    starts, bits = sample_bits(table["time"], table["bit_valid"], table["bit_out"], threshold)
+    if len(starts) == 0:
+        raise MeasureError("no bit_valid")
+    edges = rising_edges(table["time"], table["clk"], threshold)
+    before = edges[edges <= starts[0]]
+    if before.size == 0:
+        raise MeasureError("no clock edge before the first bit_valid")
+    return bits, edges, before[-1]
+
+
 def zero_error_figures(table, feedback_f, threshold):
     """Input-referred error of 32 periods of forced alternating feedback.
 
@@ -168,16 +180,11 @@ def zero_error_figures(table, feedback_f, threshold):
     rate, and the leakage of the settling wait is taken out, so it counts for
     the 32 periods alone.
     """
-    starts, bits = sample_bits(table["time"], table["bit_valid"], table["bit_out"], threshold)
+    bits, edges, first_edge = first_gate_edge(table, threshold)
     if len(bits) != ZERO_PERIODS:
         raise MeasureError(f"{len(bits)} gated periods, {ZERO_PERIODS} expected")
     if np.any(bits[1:] == bits[:-1]):
         raise MeasureError("the feedback did not alternate")
-    edges = rising_edges(table["time"], table["clk"], threshold)
-    before = edges[edges <= starts[0]]
-    if before.size == 0:
-        raise MeasureError("no clock edge before the first bit_valid")
-    first_edge = before[-1]
     last_edge = edges[-1]
     stopped_at = (last_edge - first_edge) / CLOCK_S - (ZERO_PERIODS - 1) * 32
     if abs(stopped_at - READ_COUNT) > 0.1:
@@ -285,14 +292,8 @@ def feedback_from_pulse(table, threshold, delay=CAL_DELAY_S):
     """Feedback capacitance from a known charge CAL_CHARGE_C put into we `delay`
     after the clock edge of the first bit_valid, read half a microsecond before
     it and CAL_SETTLE_S after it."""
-    starts, _ = sample_bits(table["time"], table["bit_valid"], table["bit_out"], threshold)
-    if len(starts) == 0:
-        raise MeasureError("no bit_valid")
-    edges = rising_edges(table["time"], table["clk"], threshold)
-    before = edges[edges <= starts[0]]
-    if before.size == 0:
-        raise MeasureError("no clock edge before the first bit_valid")
-    start = before[-1] + delay
+    _, edges, first_edge = first_gate_edge(table, threshold)
+    start = first_edge + delay
     first, last = start - 0.5e-6, start + CAL_SETTLE_S
     if edges[-1] > first or last > table["time"][-1]:
         raise MeasureError("the calibration charge does not fall after the clock stops and inside the record")
@@ -314,17 +315,13 @@ def window_charge_figures(table, feedback_f, threshold):
     from the one before the first gate, so each difference holds one window.
     Windows alternate, which cancels a steady leakage in the mean.
     """
-    starts, bits = sample_bits(table["time"], table["bit_valid"], table["bit_out"], threshold)
+    bits, edges, first_edge = first_gate_edge(table, threshold)
     if len(bits) < GAIN_PERIODS:
         raise MeasureError(f"{len(bits)} gated periods, {GAIN_PERIODS} needed")
     bits = bits[:GAIN_PERIODS]
     if np.any(bits[1:] == bits[:-1]):
         raise MeasureError("the feedback did not alternate")
-    edges = rising_edges(table["time"], table["clk"], threshold)
-    before = edges[edges <= starts[0]]
-    if before.size == 0:
-        raise MeasureError("no clock edge before the first bit_valid")
-    first_read = before[-1] - (32 - READ_COUNT) * CLOCK_S + READ_OFFSET_S
+    first_read = first_edge - (32 - READ_COUNT) * CLOCK_S + READ_OFFSET_S
     reads = first_read + np.arange(GAIN_PERIODS + 1) * LOOP_PERIOD_S
     if reads[0] < table["time"][0] or reads[-1] - READ_OFFSET_S > edges[-1] + 0.1 * CLOCK_S:
         raise MeasureError("the clock does not run through every reading")
