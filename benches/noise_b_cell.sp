@@ -20,13 +20,16 @@ iinput 0 we dc {cell*50n} ac 1
 * The kit gives its poly resistors no flicker noise. We assume
 * S_v = Kf * V^2 / (W * L * f) for each body and take its transfer to the
 * output from its thermal noise, S_out = th^2 * Kf * R * I^2 / (4kT * W * L * f).
-* weight holds R * I^2 / (4kT * W * L) of each body, W and L in m.
+* weight holds R * I^2 / (4kT * W * L) of each body, W and L in m. The bias
+* block's bodies are summed. The core's are left out: the extraction splits
+* them into bars under other names, and on the schematic their share was
+* below 0.001 % of the sum, the vwe divider holding the rest.
 op
 set bias_plot = $curplot
 let boltzmann = 1.380649e-23
-let weight = vector(10)*0
+let weight = vector(5)*0
 let index = 0
-foreach body xbias.xbody.xwe_rtop xbias.xbody.xwe_rbottom xbias.xbody.xcore_r xbias.xbody.xwe_rz xbias.xbody.xdump_rz xcore.xintegrator.xcore.xzero xcore.xintegrator.xcore.xslow.x0 xcore.xintegrator.xcore.xfinal.x0 xcore.xcomparator.xload_n.x0 xcore.xcomparator.xload_p.x0
+foreach body xbias.xbody.xwe_rtop xbias.xbody.xwe_rbottom xbias.xbody.xcore_r xbias.xbody.xwe_rz xbias.xbody.xdump_rz
   set resistance = @r.{$body}.rbody[resistance]
   set current = @r.{$body}.rbody[i]
   set width = @r.{$body}.rbody[w]
@@ -49,7 +52,7 @@ foreach cell_value 1 0
   let flicker = 0*frequency
   let divider = 0*frequency
   let index = 0
-  foreach body xbias.xbody.xwe_rtop xbias.xbody.xwe_rbottom xbias.xbody.xcore_r xbias.xbody.xwe_rz xbias.xbody.xdump_rz xcore.xintegrator.xcore.xzero xcore.xintegrator.xcore.xslow.x0 xcore.xintegrator.xcore.xfinal.x0 xcore.xcomparator.xload_n.x0 xcore.xcomparator.xload_p.x0
+  foreach body xbias.xbody.xwe_rtop xbias.xbody.xwe_rbottom xbias.xbody.xcore_r xbias.xbody.xwe_rz xbias.xbody.xdump_rz
     set thermal = onoise_r.{$body}.rbody_thermal
     let share = ($thermal)^2*{$bias_plot}.weight[index]/frequency
     let flicker = flicker + share
