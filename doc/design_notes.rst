@@ -272,6 +272,65 @@ Overload
 Benches
 -------
 
+- **CPU time by bench.** From the clean-clone CI run of commit 699f3c2 on
+  8 cores, each run's time from its deck to its log, channel benches on the
+  extracted core. The whole ``.ci/run`` took 32.8 minutes and 218
+  CPU-minutes, over the 30 minutes and 200 CPU-minutes we aim at; the loop
+  runs alone are 82 minutes.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Bench
+       - Runs
+       - CPU-minutes
+     * - ``loop_pos400``, ``loop_neg400``
+       - 3 each
+       - 35.4, 35.3
+     * - ``overload_b_source``
+       - 6
+       - 23.1
+     * - ``zero_b``
+       - 3
+       - 19.7
+     * - ``startup_cell``
+       - 6
+       - 19.0
+     * - ``gain_b``
+       - 3
+       - 15.2
+     * - ``start_b``
+       - 3
+       - 13.0
+     * - ``overload_b``
+       - 3
+       - 12.6
+     * - ``range_aba``
+       - 1
+       - 12.4
+     * - ``loop_pos250``
+       - 1
+       - 10.8
+     * - ``comp_threshold``
+       - 30
+       - 10.4
+     * - ``dvdd_late``
+       - 3
+       - 6.6
+     * - ``power``
+       - 1
+       - 3.5
+     * - the other block benches, together
+       - 147
+       - 2.0
+
+- **Range B gain on the extracted core.** ``gain_b`` reads each window's
+  charge 5.0 to 6.3 % below 600 nA times one clock on the extracted core, and
+  ``zero_b`` moved from +45 pA on the schematic to -124 to -166 pA. The
+  copies' DC currents through the extracted core are within 0.03 % of each
+  other (``core_copy``), so the windows themselves come out short or lose
+  charge. The cause is not found yet; the stretch row stays missed.
+
 - **Clock pin load and run time.** The 20 fF wire load on the clock pin,
   behind the bench's 50 ohm source, is a 1 ps pole. Its truncation error
   forced small steps at every clock edge, about 40 % of all time points. We

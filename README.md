@@ -33,31 +33,38 @@ The conversion control and its testbench are in `rtl/` and `tb/`. The benches ar
 
 ## Results
 
-All figures are from the schematic: every analog block as transistors with estimated wire loads, no layout yet, and the conversion control acting in the channel runs through d_cosim. They come from one `signoff run signoff/channel.toml` of commit 488b73a, at the corners tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, 0 C) and ff_hot (ff, 3.6 V, 70 C). Mismatch rows use 30 fixed-seed samples at tt. The two overload rows come from the `signoff run` of commit e90768e, on the same circuits, after a fix to that bench's script.
+The figures come from the clean-clone CI run (`.ci/run`) of commit 699f3c2, at the corners tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, 0 C) and ff_hot (ff, 3.6 V, 70 C). Every channel bench simulates the drawn core extracted with capacitance (`signoff/core.toml`), with the control amplifier, the bias and the kit's logic cells as schematics; the block benches simulate their block's schematic. Mismatch rows use 30 fixed-seed samples at tt. The `noise_b_cell` row could not run in that run and comes from `signoff sim` at commit f416b7e.
 
-| Row | Limit | Result (worst) | Where | Status |
-|---|---|---|---|---|
-| Bitstream error at +250 nA, range A, 256 cycles | ±1.5 %FS | +0.53 %FS (253.1 nA against 250.0 nA) | tt | met |
-| Bitstream error at +400 nA, range A, 256 cycles | ±2.5 %FS | +0.53 %FS | ss_cold | met at all corners |
-| Bitstream error at −400 nA, range A, 256 cycles | ±2.5 %FS | +0.24 %FS | ss_cold | met at all corners |
-| Zero-input error, range B, 70 C | ±250 pA | −44 pA | ff_hot | met on the schematic; the row is held on the extracted core, not drawn yet |
-| Input-referred noise, range B, 1 to 100 Hz (estimate from .noise) | 5 pA rms | 2.0 pA rms | ss_cold | met, without the poly resistors' flicker |
-| Control-amplifier offset, mean ±3 sigma, worse of ±500 nA cell current | ±15 mV | −7.0 to +6.9 mV | tt | met |
-| Control-amplifier phase margin into the Randles cell | ≥ 55 deg | 73.3 deg | ff_hot | met |
-| Integrator phase margin, converting and in reset | ≥ 45 deg | 81.8 deg | ff_hot | met |
-| vwe amplifier phase margin | ≥ 45 deg | 72.4 deg | ff_hot | met |
-| vdump follower phase margin | ≥ 45 deg | 57.3 deg | ff_hot | met |
-| Bias start-up after the supply ramp | ≤ 20 us | 0.30 us | ss_cold | met |
-| Analog power at 3.3 V | ≤ 200 uW | 120 uW | tt | met |
-| Logic power (kit drivers on dvdd only; the RTL runs in Icarus) | reported | 0.24 uW | tt | reported |
-| Logic testbench failures | 0 | 0 | | met |
-| Range B overload with the Randles cell: `overload` raised (project row) | 1 | 1 | every corner | met |
-| Range B overload: `we` within 10 mV of `vwe` (project row) | ≤ 10 mV | 87 mV for about 0.5 us at the overload reset | ff_hot | missed, pending |
-| Supply rejection at `we`, 1 mV of 50 Hz on vdda (project row) | ≤ 1 pA/mV | 0.013 pA/mV | ss_cold | met |
-| Source against sink copy, mean ±3 sigma (project row) | ±1.5 % | −0.98 to +1.05 % | tt | met |
-| Model agreement, logic slack and routing, INL, range B gain error | | | | not built yet |
+| Row | Limit | Result (worst) | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| Bitstream error at +250 nA, range A, 256 cycles | ±1.5 %FS | −0.26 %FS | tt | extracted core | met |
+| Bitstream error at +400 nA, range A, 256 cycles | ±2.5 %FS | +0.53 %FS | ss_cold | extracted core | met at all corners |
+| Bitstream error at −400 nA, range A, 256 cycles | ±2.5 %FS | −0.54 %FS | tt | extracted core | met at all corners |
+| Zero-input error, range B, 70 C | ±250 pA | −166 pA | ss_cold | extracted core | met at all corners |
+| Input-referred noise, range B, 1 to 100 Hz (estimate from .noise) | 5 pA rms | 2.02 pA rms | ss_cold | schematic | met, without the poly resistors' flicker |
+| Control-amplifier offset, mean ±3 sigma | ±15 mV | −7.5 to +7.2 mV | tt | schematic | met |
+| Control-amplifier phase margin into the Randles cell | ≥ 55 deg | 71.0 deg | ff_hot | schematic | met |
+| Integrator phase margin, converting and in reset | ≥ 45 deg | 108 deg | ss_cold | schematic | met |
+| vwe amplifier and vdump follower phase margin | ≥ 45 deg | 72.4 and 57.3 deg | ff_hot | schematic | met |
+| Bias start-up after the supply ramp | ≤ 20 us | 0.30 us | ss_cold | schematic | met |
+| Analog power at 3.3 V | ≤ 200 uW | 126 uW | tt | extracted core | met |
+| Logic power (kit drivers on dvdd only; the RTL runs in Icarus) | reported | 0.29 uW | tt | extracted core | reported |
+| Logic testbench failures | 0 | 0 | | RTL | met |
+| Range B gain error before trim (stretch) | ±3 % | −6.3 % | ss_cold | extracted core | missed, gates nothing |
+| Largest excursion of `we` from its period mean at ±400 nA (project rows) | ≤ 5 mV | 4.1 mV | ss_cold | extracted core | met |
+| Range B overload, `we` held, cell alone and with +300, −300, +500 nA (project rows) | ≤ 10 mV | 5.7 and 6.7 mV | ff_hot | extracted core | met |
+| First 64 bits at zero input, range B (project row) | 32 ± 2 ones | 31 | | extracted core | met at all corners |
+| Range A to B to A at 6 nA: count error, faulty periods (project rows) | ≤ 2, 0 | 0.83, 0 | tt | extracted core | met |
+| dvdd 100 us late: no copy gated, copies dumped, `we` held (project rows) | 0, 0, ≤ 10 mV | 0, 0, 0.47 mV | ss_cold | extracted core | met |
+| Double layer at the first `bit_valid` after power-up (project row) | ±1 mV | −0.03 mV | ff_hot | extracted core | met |
+| Comparator threshold against the reset level, mean ±3 sigma (project row) | ±3.75 mV | −2.29 to +2.28 mV | tt | schematic | met |
+| Cell potential against `vredox`, mean ±3 sigma (project row) | ±20 mV | −10.3 to +11.7 mV | tt | schematic | met |
+| Source against sink copy, mean ±3 sigma (project row) | ±1.5 % | −0.98 to +1.05 % | tt | schematic | met |
+| Source against sink copy through the core, nominal (core row, `signoff run signoff/core.toml` at commit a9e45f7) | ±0.7 % | −0.025 % | ss_cold | extracted core | met |
+| Copies with `iref` fed by a plain PMOS pair (project row) | ±0.1 % | −0.82 % | ss_cold | schematic | missed, pending |
+| Model agreement, logic slack and routing, INL | | | | | not built yet |
 
-One 256-cycle loop run (330 us of simulated time) takes about 10 minutes of one core at tt.
+Every other project row in `signoff/channel.toml` is met in that run. The crossings that no corner covers are recorded in `doc/crossings.rst`. A whole `.ci/run` on a clean clone took 32.8 minutes on 8 cores and 218 CPU-minutes; one 256-cycle loop run takes about 11 CPU-minutes at tt on the extracted core. CPU-minutes by bench are in `doc/design_notes.rst`.
 
 ## Pins
 
