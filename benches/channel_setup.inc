@@ -7,8 +7,9 @@
 vvdda vdda_src 0 pwl 0 {vdda_ramp > 0 ? 0 : vdd} {max(vdda_ramp, 1n)} {vdd}
 rvdda vdda_src vdda 1
 vvss vss 0 0
-* The logic rail comes up 1 us after vdda, so the operating point is taken
-* with the level shifters in their power-up state (copies dumped, reset held).
+* The logic rail comes up after the operating point, which the benches that
+* start from unpowered supplies (vdda_ramp) also need; the logic then holds
+* the integrator reset and dumps both copies, long before any reading.
 vdvdd dvdd_src 0 pwl 0 0 {dvdd_start} 0 {dvdd_start + 1u} {dvdd}
 rdvdd dvdd_src dvdd 1
 vref_supply ref_supply 0 pwl 0 {vdda_ramp > 0 ? 0 : vdd} {max(vdda_ramp, 1n)} {vdd}
