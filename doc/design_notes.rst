@@ -274,9 +274,10 @@ Benches
 
 - **CPU time by bench.** From the clean-clone CI run of commit 699f3c2 on
   8 cores, each run's time from its deck to its log, channel benches on the
-  extracted core. The whole ``.ci/run`` took 32.8 minutes and 218
-  CPU-minutes, over the 30 minutes and 200 CPU-minutes we aim at; the loop
-  runs alone are 82 minutes.
+  extracted core. That ``.ci/run`` took 32.8 minutes and 218 CPU-minutes
+  with one bench failing early; the run of commit 03f81a0 took 30.9 minutes
+  and 197 CPU-minutes, just over the 30 minutes we aim at. The loop runs
+  alone are 82 minutes.
 
   .. list-table::
      :header-rows: 1

@@ -197,8 +197,8 @@ Review of the first cut
      - serious
      - The clock pin's lumped 20 fF behind 50 ohm is removed (a 1 ps pole),
        and the channel benches use KLU: 10 to 7 CPU-minutes on the
-       schematic. On the extracted core a run takes about 11, and CI 33
-       minutes and 218 CPU-minutes, both still over the aim.
+       schematic. On the extracted core a run takes about 11, and CI 30.9
+       minutes and 197 CPU-minutes, the time still just over the aim.
      - CPU-minutes per bench in the design notes; ``signoff/pending``
    * - R21
      - The ``iref`` pin sits at 2.4 to 2.6 V.

@@ -33,7 +33,7 @@ The conversion control and its testbench are in `rtl/` and `tb/`. The benches ar
 
 ## Results
 
-The figures come from the clean-clone CI run (`.ci/run`) of commit 699f3c2, at the corners tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, 0 C) and ff_hot (ff, 3.6 V, 70 C). Every channel bench simulates the drawn core extracted with capacitance (`signoff/core.toml`), with the control amplifier, the bias and the kit's logic cells as schematics; the block benches simulate their block's schematic. Mismatch rows use 30 fixed-seed samples at tt. The `noise_b_cell` row could not run in that run and comes from `signoff sim` at commit f416b7e.
+The figures come from the clean-clone CI run (`.ci/run`) of commit 03f81a0, at the corners tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, 0 C) and ff_hot (ff, 3.6 V, 70 C). Every channel bench simulates the drawn core extracted with capacitance (`signoff/core.toml`), with the control amplifier, the bias and the kit's logic cells as schematics; the block benches simulate their block's schematic. Mismatch rows use 30 fixed-seed samples at tt.
 
 | Row | Limit | Result (worst) | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -42,6 +42,7 @@ The figures come from the clean-clone CI run (`.ci/run`) of commit 699f3c2, at t
 | Bitstream error at −400 nA, range A, 256 cycles | ±2.5 %FS | −0.54 %FS | tt | extracted core | met at all corners |
 | Zero-input error, range B, 70 C | ±250 pA | −166 pA | ss_cold | extracted core | met at all corners |
 | Input-referred noise, range B, 1 to 100 Hz (estimate from .noise) | 5 pA rms | 2.02 pA rms | ss_cold | schematic | met, without the poly resistors' flicker |
+| The same with the cell returned to `ce` through the control amplifier (project row) | 5 pA rms | 2.34 pA rms | ss_cold | schematic | met |
 | Control-amplifier offset, mean ±3 sigma | ±15 mV | −7.5 to +7.2 mV | tt | schematic | met |
 | Control-amplifier phase margin into the Randles cell | ≥ 55 deg | 71.0 deg | ff_hot | schematic | met |
 | Integrator phase margin, converting and in reset | ≥ 45 deg | 108 deg | ss_cold | schematic | met |
@@ -64,7 +65,7 @@ The figures come from the clean-clone CI run (`.ci/run`) of commit 699f3c2, at t
 | Copies with `iref` fed by a plain PMOS pair (project row) | ±0.1 % | −0.82 % | ss_cold | schematic | missed, pending |
 | Model agreement, logic slack and routing, INL | | | | | not built yet |
 
-Every other project row in `signoff/channel.toml` is met in that run. The crossings that no corner covers are recorded in `doc/crossings.rst`. A whole `.ci/run` on a clean clone took 32.8 minutes on 8 cores and 218 CPU-minutes; one 256-cycle loop run takes about 11 CPU-minutes at tt on the extracted core. CPU-minutes by bench are in `doc/design_notes.rst`.
+Every other project row in `signoff/channel.toml` is met in that run. The crossings that no corner covers are recorded in `doc/crossings.rst`. A whole `.ci/run` on a clean clone took 30.9 minutes on 8 cores and 197 CPU-minutes; one 256-cycle loop run takes about 11 CPU-minutes at tt on the extracted core. CPU-minutes by bench are in `doc/design_notes.rst`.
 
 ## Pins
 
