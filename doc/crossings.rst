@@ -4,7 +4,7 @@ Crossings
 Written by ``crossings/record.py`` from the logs of ``make crossings``; do not
 edit by hand. Each block's shortest bench ran on the schematic at four
 crossings that no signed-off corner covers. Mismatch rows took five samples
-here, not thirty. The runs were made at commit a92d4e1.
+here, not thirty. The runs were made at commit 23cae04.
 
 .. list-table::
    :header-rows: 1
@@ -17,7 +17,7 @@ here, not thirty. The runs were made at commit a92d4e1.
    * - ss_cold_high_supply
      - ``noise_b``
      - met
-     - 1.99514 pA rms (at most 5) at ss_cold_high_supply
+     - 1.99982 pA rms (at most 5) at ss_cold_high_supply
    * - ss_cold_high_supply
      - ``ctrl_phase_margin``
      - met
@@ -25,7 +25,7 @@ here, not thirty. The runs were made at commit a92d4e1.
    * - ss_cold_high_supply
      - ``int_phase_margin``
      - met
-     - 107.914 deg (at least 45) at ss_cold_high_supply; 2 values from 107.91 to 108.17
+     - 107.96 deg (at least 45) at ss_cold_high_supply; 2 values from 107.96 to 108.17
    * - ss_cold_high_supply
      - ``vwe_phase_margin``
      - met
@@ -41,7 +41,7 @@ here, not thirty. The runs were made at commit a92d4e1.
    * - ss_cold_high_supply
      - ``supply_rejection_we``
      - met
-     - 0.00719079 pA/mV (at most 1) at ss_cold_high_supply
+     - 0.00711555 pA/mV (at most 1) at ss_cold_high_supply
    * - ss_cold_high_supply
      - ``level_shift_window``
      - met
@@ -53,19 +53,19 @@ here, not thirty. The runs were made at commit a92d4e1.
    * - ss_cold_high_supply
      - ``integrator_reset_we_held``
      - met
-     - 2.51092 mV (at most 10) at ss_cold_high_supply; 4 values from 2.0087 to 2.5109
+     - 3.22385 mV (at most 10) at ss_cold_high_supply; 4 values from 2.0577 to 3.2239
    * - ss_cold_high_supply
      - ``integrator_reset_low_rs``
      - met
-     - 68.1173 deg (at least 45) at ss_cold_high_supply
+     - 68.9321 deg (at least 45) at ss_cold_high_supply
    * - ss_cold_high_supply
      - ``integrator_reset_residue``
      - met
-     - 398.148 fC (at least -500, at most 500) at ss_cold_high_supply; 2 values from -396.52 to 398.15
+     - -427.173 fC (at least -500, at most 500) at ss_cold_high_supply; 2 values from -427.17 to 420.75
    * - ss_cold_high_supply
      - ``comparator_kick_we``
      - met
-     - 0.209 mV (at most 5) at ss_cold_high_supply
+     - 0.195 mV (at most 5) at ss_cold_high_supply
    * - ss_cold_high_supply
      - ``comparator_decision``
      - met
@@ -73,7 +73,19 @@ here, not thirty. The runs were made at commit a92d4e1.
    * - ss_cold_high_supply
      - ``comparator_decision_time``
      - met
-     - 5.935 ns (at most 15) at ss_cold_high_supply
+     - 5.625 ns (at most 15) at ss_cold_high_supply
+   * - ss_cold_high_supply
+     - ``comparator_kick_we_far``
+     - met
+     - 0.307 mV (at most 2) at ss_cold_high_supply
+   * - ss_cold_high_supply
+     - ``integrator_release_we_kick``
+     - met
+     - 1.065 mV (at most 2) at ss_cold_high_supply; 3 values from 0.529 to 1.065
+   * - ss_cold_high_supply
+     - ``integrator_release_gate_off``
+     - met
+     - 218.468 ns (at most 500) at ss_cold_high_supply; 3 values from 218.45 to 218.47
    * - ss_cold_high_supply (5 samples)
      - ``copy_match_random``
      - met
@@ -81,11 +93,11 @@ here, not thirty. The runs were made at commit a92d4e1.
    * - ss_cold_high_supply (5 samples)
      - ``comparator_threshold``
      - met
-     - -1.76275 mV (at least -3.75, at most 3.75) at ss_cold_high_supply, 3sigma of 5 samples; 2 values from -1.7628 to 1.4911
+     - -3.341395 mV (at least -3.75, at most 3.75) at ss_cold_high_supply, 3sigma of 5 samples; 2 values from -3.3414 to 3.0175
    * - ff_hot_low_supply
      - ``noise_b``
      - met
-     - 1.93862 pA rms (at most 5) at ff_hot_low_supply
+     - 1.94087 pA rms (at most 5) at ff_hot_low_supply
    * - ff_hot_low_supply
      - ``ctrl_phase_margin``
      - met
@@ -93,7 +105,7 @@ here, not thirty. The runs were made at commit a92d4e1.
    * - ff_hot_low_supply
      - ``int_phase_margin``
      - met
-     - 114.605 deg (at least 45) at ff_hot_low_supply; 2 values from 114.61 to 117.61
+     - 114.621 deg (at least 45) at ff_hot_low_supply; 2 values from 114.62 to 117.61
    * - ff_hot_low_supply
      - ``vwe_phase_margin``
      - met
@@ -109,7 +121,7 @@ here, not thirty. The runs were made at commit a92d4e1.
    * - ff_hot_low_supply
      - ``supply_rejection_we``
      - met
-     - 0.0109748 pA/mV (at most 1) at ff_hot_low_supply
+     - 0.0112453 pA/mV (at most 1) at ff_hot_low_supply
    * - ff_hot_low_supply
      - ``level_shift_window``
      - met
@@ -121,19 +133,19 @@ here, not thirty. The runs were made at commit a92d4e1.
    * - ff_hot_low_supply
      - ``integrator_reset_we_held``
      - met
-     - 4.28038 mV (at most 10) at ff_hot_low_supply; 4 values from 2.7309 to 4.2804
+     - 4.34222 mV (at most 10) at ff_hot_low_supply; 4 values from 2.8087 to 4.3422
    * - ff_hot_low_supply
      - ``integrator_reset_low_rs``
      - met
-     - 55.3038 deg (at least 45) at ff_hot_low_supply
+     - 55.3229 deg (at least 45) at ff_hot_low_supply
    * - ff_hot_low_supply
      - ``integrator_reset_residue``
      - met
-     - -273.666 fC (at least -500, at most 500) at ff_hot_low_supply; 2 values from -273.67 to 272.52
+     - -274.817 fC (at least -500, at most 500) at ff_hot_low_supply; 2 values from -274.82 to 272.88
    * - ff_hot_low_supply
      - ``comparator_kick_we``
      - met
-     - 0.28 mV (at most 5) at ff_hot_low_supply
+     - 0.225 mV (at most 5) at ff_hot_low_supply
    * - ff_hot_low_supply
      - ``comparator_decision``
      - met
@@ -141,19 +153,35 @@ here, not thirty. The runs were made at commit a92d4e1.
    * - ff_hot_low_supply
      - ``comparator_decision_time``
      - met
-     - 5.72 ns (at most 15) at ff_hot_low_supply
+     - 5.4 ns (at most 15) at ff_hot_low_supply
+   * - ff_hot_low_supply
+     - ``comparator_kick_we_far``
+     - met
+     - 0.624 mV (at most 2) at ff_hot_low_supply
+   * - ff_hot_low_supply
+     - ``integrator_release_we_kick``
+     - met
+     - 1.142 mV (at most 2) at ff_hot_low_supply; 3 values from 0.522 to 1.142
+   * - ff_hot_low_supply
+     - ``integrator_release_gate_off``
+     - met
+     - 201.222 ns (at most 500) at ff_hot_low_supply; 3 values from 201.2 to 201.22
    * - ff_hot_low_supply (5 samples)
      - ``copy_match_random``
      - met
      - -1.157843 % (at least -1.5, at most 1.5) at ff_hot_low_supply, 3sigma of 5 samples; 2 values from -1.1578 to 0.89834
    * - ff_hot_low_supply (5 samples)
      - ``comparator_threshold``
-     - met
-     - -1.822631 mV (at least -3.75, at most 3.75) at ff_hot_low_supply, 3sigma of 5 samples; 2 values from -1.8226 to 1.701
+     - missed
+     - -3.9287 mV (at least -3.75, at most 3.75) at ff_hot_low_supply, 3sigma of 5 samples; 2 values from -3.9287 to 3.5025, 1 outside
+   * - ff_hot_low_supply (5 samples)
+     - (the run)
+     - exit 1
+     - see its log
    * - ss_passives_low
      - ``noise_b``
      - met
-     - 1.92604 pA rms (at most 5) at ss_passives_low
+     - 1.92957 pA rms (at most 5) at ss_passives_low
    * - ss_passives_low
      - ``ctrl_phase_margin``
      - met
@@ -161,7 +189,7 @@ here, not thirty. The runs were made at commit a92d4e1.
    * - ss_passives_low
      - ``int_phase_margin``
      - met
-     - 105.581 deg (at least 45) at ss_passives_low; 2 values from 105.58 to 106.04
+     - 105.583 deg (at least 45) at ss_passives_low; 2 values from 105.58 to 106.04
    * - ss_passives_low
      - ``vwe_phase_margin``
      - met
@@ -177,7 +205,7 @@ here, not thirty. The runs were made at commit a92d4e1.
    * - ss_passives_low
      - ``supply_rejection_we``
      - met
-     - 0.00922346 pA/mV (at most 1) at ss_passives_low
+     - 0.00925337 pA/mV (at most 1) at ss_passives_low
    * - ss_passives_low
      - ``level_shift_window``
      - met
@@ -189,19 +217,19 @@ here, not thirty. The runs were made at commit a92d4e1.
    * - ss_passives_low
      - ``integrator_reset_we_held``
      - met
-     - 3.98284 mV (at most 10) at ss_passives_low; 4 values from 2.8668 to 3.9828
+     - 4.08232 mV (at most 10) at ss_passives_low; 4 values from 2.8891 to 4.0823
    * - ss_passives_low
      - ``integrator_reset_low_rs``
      - met
-     - 64.9623 deg (at least 45) at ss_passives_low
+     - 64.9647 deg (at least 45) at ss_passives_low
    * - ss_passives_low
      - ``integrator_reset_residue``
      - met
-     - -259.591 fC (at least -500, at most 500) at ss_passives_low; 2 values from -259.59 to 256.82
+     - -259.602 fC (at least -500, at most 500) at ss_passives_low; 2 values from -259.6 to 256.82
    * - ss_passives_low
      - ``comparator_kick_we``
      - met
-     - 0.069 mV (at most 5) at ss_passives_low
+     - 0.068 mV (at most 5) at ss_passives_low
    * - ss_passives_low
      - ``comparator_decision``
      - met
@@ -209,7 +237,19 @@ here, not thirty. The runs were made at commit a92d4e1.
    * - ss_passives_low
      - ``comparator_decision_time``
      - met
-     - 6.73 ns (at most 15) at ss_passives_low
+     - 6.393 ns (at most 15) at ss_passives_low
+   * - ss_passives_low
+     - ``comparator_kick_we_far``
+     - met
+     - 0.534 mV (at most 2) at ss_passives_low
+   * - ss_passives_low
+     - ``integrator_release_we_kick``
+     - met
+     - 0.97 mV (at most 2) at ss_passives_low; 3 values from 0.441 to 0.97
+   * - ss_passives_low
+     - ``integrator_release_gate_off``
+     - met
+     - 213.413 ns (at most 500) at ss_passives_low; 3 values from 213.39 to 213.41
    * - ss_passives_low (5 samples)
      - ``copy_match_random``
      - met
@@ -217,11 +257,11 @@ here, not thirty. The runs were made at commit a92d4e1.
    * - ss_passives_low (5 samples)
      - ``comparator_threshold``
      - met
-     - -1.807977 mV (at least -3.75, at most 3.75) at ss_passives_low, 3sigma of 5 samples; 2 values from -1.808 to 1.5262
+     - -3.366691 mV (at least -3.75, at most 3.75) at ss_passives_low, 3sigma of 5 samples; 2 values from -3.3667 to 2.9349
    * - ff_passives_high
      - ``noise_b``
      - met
-     - 2.01592 pA rms (at most 5) at ff_passives_high
+     - 2.01909 pA rms (at most 5) at ff_passives_high
    * - ff_passives_high
      - ``ctrl_phase_margin``
      - met
@@ -229,7 +269,7 @@ here, not thirty. The runs were made at commit a92d4e1.
    * - ff_passives_high
      - ``int_phase_margin``
      - met
-     - 117.106 deg (at least 45) at ff_passives_high; 2 values from 117.11 to 118.89
+     - 117.306 deg (at least 45) at ff_passives_high; 2 values from 117.31 to 118.89
    * - ff_passives_high
      - ``vwe_phase_margin``
      - met
@@ -245,7 +285,7 @@ here, not thirty. The runs were made at commit a92d4e1.
    * - ff_passives_high
      - ``supply_rejection_we``
      - met
-     - 0.00797549 pA/mV (at most 1) at ff_passives_high
+     - 0.00799928 pA/mV (at most 1) at ff_passives_high
    * - ff_passives_high
      - ``level_shift_window``
      - met
@@ -257,19 +297,19 @@ here, not thirty. The runs were made at commit a92d4e1.
    * - ff_passives_high
      - ``integrator_reset_we_held``
      - met
-     - 2.81225 mV (at most 10) at ff_passives_high; 4 values from 2.1643 to 2.8123
+     - 3.50531 mV (at most 10) at ff_passives_high; 4 values from 2.1843 to 3.5053
    * - ff_passives_high
      - ``integrator_reset_low_rs``
      - met
-     - 58.5567 deg (at least 45) at ff_passives_high
+     - 59.224 deg (at least 45) at ff_passives_high
    * - ff_passives_high
      - ``integrator_reset_residue``
      - met
-     - 424.422 fC (at least -500, at most 500) at ff_passives_high; 2 values from -423.74 to 424.42
+     - -450.394 fC (at least -500, at most 500) at ff_passives_high; 2 values from -450.39 to 446.31
    * - ff_passives_high
      - ``comparator_kick_we``
      - met
-     - 1.156 mV (at most 5) at ff_passives_high
+     - 0.407 mV (at most 5) at ff_passives_high
    * - ff_passives_high
      - ``comparator_decision``
      - met
@@ -277,15 +317,31 @@ here, not thirty. The runs were made at commit a92d4e1.
    * - ff_passives_high
      - ``comparator_decision_time``
      - met
-     - 4.988 ns (at most 15) at ff_passives_high
+     - 4.761 ns (at most 15) at ff_passives_high
+   * - ff_passives_high
+     - ``comparator_kick_we_far``
+     - met
+     - 0.37 mV (at most 2) at ff_passives_high
+   * - ff_passives_high
+     - ``integrator_release_we_kick``
+     - met
+     - 1.233 mV (at most 2) at ff_passives_high; 3 values from 0.607 to 1.233
+   * - ff_passives_high
+     - ``integrator_release_gate_off``
+     - met
+     - 212.938 ns (at most 500) at ff_passives_high; 3 values from 212.92 to 212.94
    * - ff_passives_high (5 samples)
      - ``copy_match_random``
      - met
      - -1.144324 % (at least -1.5, at most 1.5) at ff_passives_high, 3sigma of 5 samples; 2 values from -1.1443 to 0.91424
    * - ff_passives_high (5 samples)
      - ``comparator_threshold``
-     - met
-     - -1.820222 mV (at least -3.75, at most 3.75) at ff_passives_high, 3sigma of 5 samples; 2 values from -1.8202 to 1.7113
+     - missed
+     - -5.642808 mV (at least -3.75, at most 3.75) at ff_passives_high, 3sigma of 5 samples; 2 values from -5.6428 to 4.6368, 2 outside
+   * - ff_passives_high (5 samples)
+     - (the run)
+     - exit 1
+     - see its log
 
-Rows not met: 0.
+Rows not met: 2.
 

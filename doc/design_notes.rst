@@ -131,6 +131,12 @@ Comparator
   above its cascode's source (``comp_kick_far``: 2.5 to 6.7 mV before, 0.26
   to 0.46 mV after, schematic). A short wide clamp (5/0.5) leaked at a 1 V
   drop and moved the balanced nodes 45 mV; 4/1 moves them 0.3 mV.
+- **Threshold at the fast crossings (open).** After the clamps went in, the
+  crossings ff_hot_low_supply and ff_passives_high read the threshold at
+  -3.93 and -5.64 mV (3 sigma of five samples, ``make crossings`` at commit
+  23cae04), against +-3.75 mV; before the clamps they read within +-2 mV.
+  At ff and 70 C the clamps likely conduct with the inputs balanced, and
+  their mismatch then shifts the loads. Not mended yet.
 - **Deck slips.** A ``>`` in an ngspice ``let`` redirects the output to a
   file, which gave a false threshold of -2.36 mV; the decks use ``gt`` and
   ``lt``. A loop variable named ``strobe`` hid the node ``v(strobe)``.
