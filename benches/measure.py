@@ -213,7 +213,6 @@ def first_ones(table, count, threshold):
     return int(np.sum(bits[:count]))
 
 
-CLOCK_WINDOW_S = 31.25e-9
 SEGMENT_GAP_S = 2e-6
 
 
@@ -263,14 +262,14 @@ def segment_figures(table, threshold, input_na, ranges):
             chosen, other = ("gate_src", "gate_snk") if bits[index] else ("gate_snk", "gate_src")
             # gates move only on clock edges, so half a clock from each edge is clear of them
             if name == "A":
-                inner = (start + CLOCK_WINDOW_S / 2, stop - CLOCK_WINDOW_S / 2)
+                inner = (start + CLOCK_S / 2, stop - CLOCK_S / 2)
                 opened = high_time(table["time"], table[chosen], threshold, *inner)
                 wrong = abs(opened - (inner[1] - inner[0])) > 1e-9
                 leaked = high_time(table["time"], table[other], threshold, *inner)
             else:
-                span = (start - CLOCK_WINDOW_S / 2, stop - CLOCK_WINDOW_S / 2)
+                span = (start - CLOCK_S / 2, stop - CLOCK_S / 2)
                 opened = high_time(table["time"], table[chosen], threshold, *span)
-                wrong = abs(opened - CLOCK_WINDOW_S) > 2e-9
+                wrong = abs(opened - CLOCK_S) > 2e-9
                 leaked = high_time(table["time"], table[other], threshold, *span)
             if wrong or leaked > 1e-9:
                 faults += 1
