@@ -282,7 +282,8 @@ Benches
   8 cores, each run's time from its deck to its log, channel benches on the
   extracted core. That ``.ci/run`` took 32.8 minutes and 218 CPU-minutes
   with one bench failing early; the run of commit 03f81a0 took 30.9 minutes
-  and 197 CPU-minutes, just over the 30 minutes we aim at. The loop runs
+  and 197 CPU-minutes, just over the 30 minutes we aim at, and the run of
+  9aef8b1, on the same circuits, 39.9 minutes and 255 CPU-minutes. The loop runs
   alone are 82 minutes.
 
   .. list-table::
