@@ -19,7 +19,8 @@ iiref ref_supply iref 600n
 riref_shunt ref_supply iref 1g
 
 * LOGIC INPUTS
-vclk clk_src 0 pulse 0 {dvdd} {clock_delay} 1n 1n {clock_period/2 - 1n} {clock_period} {clock_pulses}
+vclk clk_src 0 pulse 0 {dvdd} {clock_delay} {clock_edge} {clock_edge} {clock_period/2 - clock_edge}
++ {clock_period} {clock_pulses}
 rclk clk_src clk 50
 vrst_n rst_n_src 0 pwl 0 0 {release_time} 0 {release_time + 1n} {dvdd}
 rrst_n rst_n_src rst_n 1k
@@ -38,5 +39,6 @@ cload_bit_valid bit_valid 0 20f
 cload_overload overload 0 20f
 
 * KLU takes about a tenth off a channel run. It breaks .noise, which no
-* channel bench runs.
+* channel bench runs. Device bypass would take a fifth off, but it moved
+* we_kick in loop_pos250 from 3.8 to 4.9 mV, so it stays off.
 .option method=gear maxord=2 klu

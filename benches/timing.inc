@@ -4,8 +4,13 @@
 * bit_valid comes at clock edge first_valid_edge (counted from zero), one
 * period after the hold ends. The edge count was read from a zero_b run.
 .param clock_period=31.25n clock_delay=5n loop_period=1u
+* The clock's edges are 5 ns (4 ns from 10 to 90 %), as from a CMOS clock
+* source. The simulator takes about four time points after each corner of the
+* pulse; with 1 ns edges the steps restart ten times smaller and a clock
+* period took 24 points instead of 18.
+.param clock_edge=5n
 .param vdda_ramp=0 dvdd_start=0.5u release_time=2u hold_periods=64
-.param first_valid_edge={ceil((release_time - clock_delay - 0.5n)/clock_period) + 2 + 32*(hold_periods + 1) - 1}
-.param first_valid_time={clock_delay + 0.5n + first_valid_edge*clock_period}
+.param first_valid_edge={ceil((release_time - clock_delay - clock_edge/2)/clock_period) + 2 + 32*(hold_periods + 1) - 1}
+.param first_valid_time={clock_delay + clock_edge/2 + first_valid_edge*clock_period}
 * range_b toggles at these two times, never reached unless a deck sets them
 .param range_switch_1=1 range_switch_2=2

@@ -37,6 +37,22 @@ Control amplifier
   off. The bench now takes the settled value from a copy of the bias, the
   control amplifier and the integrator in reset, driving the cell's two
   resistors with no double layer, in the same transient.
+- **ce below ground with a charged double layer.** ``startup_cell`` with the
+  double layer charged to 2 V showed ``ce`` at -0.7 V, which was listed as a
+  power-up excursion. Read again (``signoff sim ... startup_cell --corner tt``,
+  schematic, this issue's bench timing), ``ce`` is at -0.68 V within 0.1 us
+  of time zero, before any supply has risen: the initial 2 V across the double
+  layer forward-biases the junctions of the unpowered pins, which no circuit
+  can prevent. Once vdda rises the control amplifier takes ``ce`` to 1.0 V by
+  8 us. ``we`` then sits up to 0.89 V above ``vwe`` (2.885 V at 6.8 us) and
+  the cell potential near 1.8 V, because the double layer still holds 1.86 V
+  and the integrator in reset drains it through its reset resistors at about
+  10 uA; it is back at 1.0 V by 50 us, and the row
+  ``startup_discharged_cell`` holds it within 1 mV at the first ``bit_valid``.
+  The double-layer voltage falls steadily from its initial 2 V (1.92 V at
+  5 us, 1.57 V at 20 us) and never beyond it: an electrode left charged while
+  the chip is unpowered is drained, not driven, at power-up, so there is
+  nothing to mend. It is no longer in the pending list.
 
 Integrator
 ----------
@@ -345,6 +361,19 @@ Benches
   removed it, since it moves no figure: ``loop_pos250`` at tt read
   +0.526 %FS with it and +0.526 %FS without, and took 293,000 time points and
   7.0 CPU-minutes instead of 453,000 and 10.
+- **Clock edges and run time.** On the extracted core a loop run took 11.3
+  CPU-minutes at tt, three quarters of its time points at the clock's
+  edges: after each corner of the pulse ngspice restarts at a tenth of the
+  shorter of its last step and the next segment, then doubles, so a 1 ns
+  edge cost about twelve points and a clock period 24. With 5 ns edges (4 ns
+  from 10 to 90 %, as from a CMOS clock source) a period takes about 18.
+  ``loop_pos250`` at tt (``signoff sim``, extracted core) read 181 ones,
+  -0.256 %FS and a 3.81 mV kick either way, and took 7.9 CPU-minutes
+  instead of 11.3 with other runs on the machine. Device bypass took a fifth
+  more off but moved the kick to 4.9 mV, a figure 1 mV from its limit, so it
+  is not used; a run at reltol 1e-4 read the same 3.57 mV as the default
+  tolerance over the first 22 periods. Still short of the 5 CPU-minutes asked
+  (pending ``loop_run_time``).
 - **Node sets on the level shifters.** The channel benches set the shifters'
   outputs with ``.nodeset`` for the operating point. They never held: with
   dvdd at zero the operating point put both outputs of every shifter near
