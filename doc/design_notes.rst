@@ -371,8 +371,7 @@ Benches
   -0.256 %FS and a 3.81 mV kick either way, and took 7.9 CPU-minutes
   instead of 11.3 with other runs on the machine. Device bypass took a fifth
   more off but moved the kick to 4.9 mV, a figure 1 mV from its limit, so it
-  is not used; a run at reltol 1e-4 read the same 3.57 mV as the default
-  tolerance over the first 22 periods. Still short of the 5 CPU-minutes asked
+  is not used. Still short of the 5 CPU-minutes asked
   (pending ``loop_run_time``).
 - **Node sets on the level shifters.** The channel benches set the shifters'
   outputs with ``.nodeset`` for the operating point. They never held: with
