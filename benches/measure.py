@@ -282,15 +282,40 @@ def segment_figures(table, threshold, input_na, ranges):
 
 GAIN_PERIODS = 16
 IREF_A = IREF_NA * 1e-9
-CAL_DELAY_S = 18e-6
-CAL_CHARGE_C = 40e-15
 CAL_SETTLE_S = 10e-6
+CALIBRATION_NAMES = ("cal_delay_s", "cal_charge_c")
 
 
-def feedback_from_pulse(table, threshold, delay=CAL_DELAY_S):
-    """Feedback capacitance from a known charge CAL_CHARGE_C put into we `delay`
-    after the clock edge of the first bit_valid, read half a microsecond before
-    it and CAL_SETTLE_S after it."""
+def read_calibration(path):
+    """The calibration pulse as the deck stated it: its delay after the first
+    bit_valid and its charge, one `name = value` line each."""
+    if not os.path.exists(path):
+        raise MeasureError(f"{path} is missing")
+    values = {}
+    with open(path) as handle:
+        for line in handle:
+            if not line.strip():
+                continue
+            name, equals, value = line.partition("=")
+            try:
+                if not equals:
+                    raise ValueError
+                values[name.strip()] = float(value)
+            except ValueError:
+                raise MeasureError(f"{path} has an unreadable line: {line.strip()!r}") from None
+    missing = [name for name in CALIBRATION_NAMES if name not in values]
+    if missing:
+        raise MeasureError(f"{path} lacks {', '.join(missing)}")
+    delay, charge = values["cal_delay_s"], values["cal_charge_c"]
+    if not (delay > 0 and charge > 0 and math.isfinite(delay) and math.isfinite(charge)):
+        raise MeasureError(f"{path} gives a delay of {delay} s and a charge of {charge} C")
+    return delay, charge
+
+
+def feedback_from_pulse(table, threshold, delay, charge):
+    """Feedback capacitance from a known charge put into we `delay` after the
+    clock edge of the first bit_valid, read half a microsecond before it and
+    CAL_SETTLE_S after it."""
     _, edges, first_edge = first_gate_edge(table, threshold)
     start = first_edge + delay
     first, last = start - 0.5e-6, start + CAL_SETTLE_S
@@ -301,7 +326,7 @@ def feedback_from_pulse(table, threshold, delay=CAL_DELAY_S):
     swing = (out[1] - we[1]) - (out[0] - we[0])
     if abs(swing) < 1e-4:
         raise MeasureError("the calibration charge did not move the integrator")
-    feedback = (DOUBLE_LAYER_F * (we[1] - we[0]) - CAL_CHARGE_C) / swing
+    feedback = (DOUBLE_LAYER_F * (we[1] - we[0]) - charge) / swing
     if feedback <= 0:
         raise MeasureError("the calibration charge moved the integrator the wrong way")
     return feedback

@@ -10,7 +10,7 @@
 * period took 24 points instead of 18.
 .param clock_edge=5n
 .param vdda_ramp=0 dvdd_start=0.5u release_time=2u hold_periods=64
-.param first_valid_edge={ceil((release_time - clock_delay - clock_edge/2)/clock_period) + 2 + 32*(hold_periods + 1) - 1}
-.param first_valid_time={clock_delay + clock_edge/2 + first_valid_edge*clock_period}
+.param first_valid_edge={ceil((release_time - clock_delay - clock_edge)/clock_period) + 2 + 32*(hold_periods + 1) - 1}
+.param first_valid_time={clock_delay + clock_edge + first_valid_edge*clock_period}
 * range_b toggles at these two times, never reached unless a deck sets them
 .param range_switch_1=1 range_switch_2=2

@@ -11,9 +11,11 @@ Zero-input error, range B, forced alternating feedback
 cdouble_layer we 0 500p
 
 * FEEDBACK CAPACITOR CALIBRATION
-* 40 fC into we after the leakage interval gives the feedback capacitance as
-* drawn and extracted, parasitics included.
-ical 0 we pulse 0 20n {first_valid_time + 130u} 1n 1n 2u 1
+* A known charge into we after the leakage interval gives
+* the feedback capacitance as drawn and extracted, parasitics included.
+.param cal_delay=130u cal_current=20n cal_width=2u
+ical 0 we pulse 0 {cal_current} {first_valid_time + cal_delay} 1n 1n {cal_width} 1
+.csparam cal_delay={cal_delay} cal_charge={cal_current*(cal_width + 1n)}
 
 .csparam zero_stop={zero_stop}
 .options reltol=1e-5
@@ -21,5 +23,8 @@ ical 0 we pulse 0 20n {first_valid_time + 130u} 1n 1n 2u 1
 save v(clk) v(bit_out) v(bit_valid) v(we) v(xchannel.int_out)
 tran 10n $&zero_stop
 wrdata zero.txt v(clk) v(bit_out) v(bit_valid) v(we) v(xchannel.int_out)
+* the post reads the pulse from here, so it is stated once
+echo "cal_delay_s = $&cal_delay" > calibration.txt
+echo "cal_charge_c = $&cal_charge" >> calibration.txt
 .endc
 .end

@@ -373,6 +373,16 @@ Benches
   more off but moved the kick to 4.9 mV, a figure 1 mV from its limit, so it
   is not used. Still short of the 5 CPU-minutes asked
   (pending ``loop_run_time``).
+- **Clock edges seen late by the logic.** With 5 ns edges ``gain_b`` at tt
+  read -7.24 % instead of -5.54 %. An XSPICE ``adc_bridge`` looks at its input
+  only at the simulator's time points and does not interpolate, and inside a
+  5 ns edge the points lie 0.5 to 2 ns apart, so each mid-rail crossing was
+  seen late by a different amount and range B windows came out short. The
+  clock now has its own bridge that switches at the top of the pulse, whose
+  corners are time points. ``gain_b`` at tt (``signoff sim``, extracted core)
+  then read -5.538 % with 5 ns edges and the same with 1 ns edges (a hand
+  rerun of that deck), ``zero_b`` -137.8 pA and ``loop_pos250`` 181 ones,
+  -0.256 %FS and a 3.81 mV kick, as before.
 - **Node sets on the level shifters.** The channel benches set the shifters'
   outputs with ``.nodeset`` for the operating point. They never held: with
   dvdd at zero the operating point put both outputs of every shifter near

@@ -197,8 +197,10 @@ Review of the first cut
      - serious
      - The clock pin's lumped 20 fF behind 50 ohm is removed (a 1 ps pole),
        and the channel benches use KLU: 10 to 7 CPU-minutes on the
-       schematic. On the extracted core a run takes about 11, and CI 30.9
-       minutes and 197 CPU-minutes, the time still just over the aim.
+       schematic. On the extracted core a run took about 11; with 5 ns
+       clock edges instead of 1 ns it takes 7.9 (``loop_pos250`` at tt,
+       same count and kick), still over the 5 asked. The one 400 us run
+       now starts first in CI instead of trailing it.
      - CPU-minutes per bench in the design notes; ``signoff/pending``
    * - R21
      - The ``iref`` pin sits at 2.4 to 2.6 V.

@@ -316,7 +316,7 @@ def calibrated_gain_table(feedback_f, source_fc, sink_fc, cal_fc=40.0):
 def test_feedback_from_pulse_finds_the_capacitor_and_corrects_the_gain(feedback_f):
     nominal_fc = 600e-9 * CLOCK * 1e15
     table = calibrated_gain_table(feedback_f, 1.01 * nominal_fc, 1.01 * nominal_fc)
-    found = measure.feedback_from_pulse(table, THRESHOLD)
+    found = measure.feedback_from_pulse(table, THRESHOLD, 18e-6, 40e-15)
     assert found == pytest.approx(feedback_f, rel=1e-3)
     assert measure.window_charge_figures(table, found, THRESHOLD)["error_pct"] == pytest.approx(1.0, abs=0.05)
 
@@ -326,4 +326,36 @@ def test_feedback_from_pulse_fails_without_the_pulse():
     for cal_fc in (0.0, -40.0):
         table = calibrated_gain_table(10e-12, nominal_fc, nominal_fc, cal_fc=cal_fc)
         with pytest.raises(measure.MeasureError):
-            measure.feedback_from_pulse(table, THRESHOLD)
+            measure.feedback_from_pulse(table, THRESHOLD, 18e-6, 40e-15)
+
+
+def test_calibration_reads_the_pulse_that_the_deck_wrote(tmp_path):
+    path = tmp_path / "calibration.txt"
+    path.write_text("cal_delay_s = 0.00013\ncal_charge_c = 4.002E-14\n")
+    assert measure.read_calibration(str(path)) == (pytest.approx(130e-6), pytest.approx(40.02e-15))
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "cal_delay_s = 0.00013\n",
+    "cal_delay_s = 0.00013\ncal_charge_c = forty\n",
+    "cal_delay_s 0.00013\ncal_charge_c = 4e-14\n",
+    "cal_delay_s = 0.00013\ncal_charge_c = -4e-14\n",
+])
+def test_calibration_fails_when_missing_or_garbled(tmp_path, text):
+    path = tmp_path / "calibration.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_calibration(str(path))
+    with pytest.raises(measure.MeasureError):
+        measure.read_calibration(str(tmp_path / "absent.txt"))
+
+
+def test_calibration_charge_moves_the_capacitor_found():
+    """A charge stated 10 % high reads a feedback capacitor that is off by the
+    same share of the pulse's swing, so the deck and the post must agree."""
+    nominal_fc = 600e-9 * CLOCK * 1e15
+    table = calibrated_gain_table(10e-12, nominal_fc, nominal_fc)
+    right = measure.feedback_from_pulse(table, THRESHOLD, 18e-6, 40e-15)
+    wrong = measure.feedback_from_pulse(table, THRESHOLD, 18e-6, 44e-15)
+    assert wrong > right * 1.05
