@@ -244,6 +244,9 @@ Review of the first cut
      - ``zero_b`` reads its two charges in different comparator states.
      - serious
      - Both readings at count 15 with the clock and ``strobe`` low; the post
-       checks the count at which the clock stopped.
+       checks the count at which the clock stopped. With 2 fF added from
+       ``we`` to ``strobe_hv`` in a copy of the extracted core's netlist,
+       ``zero_b`` at tt and 70 C moved from -137.8 to -137.4 pA (a hand rerun
+       of the ``signoff sim`` run folder, commit 9726a16).
      - ``zero_b``; ``tests/test_measure.py`` (a charge held only while
        strobed must cancel)
