@@ -47,19 +47,38 @@ xp_src_4 src_s pref_g p_src_3 vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 as=2.32
 
 * STEERING SWITCHES
 * All four are the same device so both windows inject the same charge.
-xp_src_out steer src_gate_b src_d vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; small, for little injected charge
-xp_src_dump dump src_gate src_d vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xp_snk_out steer snk_gate_b snk_d vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xp_snk_dump dump snk_gate snk_d vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xp_src_out steer src_out_gate src_d vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; small, for little injected charge
+xp_src_dump dump src_dump_gate src_d vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xp_snk_out steer snk_out_gate snk_d vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xp_snk_dump dump snk_dump_gate snk_d vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* SWITCH DRIVERS
+* Every switch gate has its own inverter, fed by the shifter output that falls
+* when the switch must open, so each switch opens within a nanosecond. Driven
+* directly, a switch opened as slowly as the shifter's weak pull-up, and at the
+* end of a range B window steer's charge ran back through it into the dump.
+* Between the two edges the copy's drain floats and moves by about 0.1 V.
+xn_src_out_drive src_out_gate src_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; one switch gate of load
+xp_src_out_drive src_out_gate src_gate vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; twice the NMOS for similar edges
+xn_src_dump_drive src_dump_gate src_gate_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xp_src_dump_drive src_dump_gate src_gate_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xn_snk_out_drive snk_out_gate snk_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xp_snk_out_drive snk_out_gate snk_gate vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xn_snk_dump_drive snk_dump_gate snk_gate_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xp_snk_dump_drive snk_dump_gate snk_gate_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * OUTPUT FILTER
 * A polarity change in range A steps the current into we by 1.2 uA, faster
 * than the integrator can answer, and the electrode took 7 mV through its
 * 5 kohm. The steered current reaches we through a 50 ns RC instead, which
 * also keeps the switches' gate charge off the electrode. It costs the copies
-* 30 mV of headroom.
-xfilter_r steer out vss sky130_fd_pr__res_high_po_0p35 l=50 ; about 50 kohm
-xfilter_c steer vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; about 1 pF
+* 8 mV of headroom.
+* A window's charge lifts steer and, with it, the copy's drain, whose charge
+* then goes to the dump. The capacitance is therefore as large as the room
+* allows, with the resistance scaled to keep 50 ns.
+xfilter_r steer out vss sky130_fd_pr__res_high_po_0p35 l=12.5 ; about 13 kohm
+xfilter_c1 steer vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF, the largest that Magic's generator draws
+xfilter_c2 steer vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * LEVEL SHIFTERS
 xls_src vdda dvdd vss src_en src_en_b src_gate src_gate_b level_shift

@@ -268,11 +268,8 @@ set route_y(steer) 34.8
 set route_y(out) 34.8
 set route_y(dump) 35.7
 set route_y(vdda) 36.6
-set switch_index 0
-foreach {x name source drain gate_x} {153.0 xp_src_out src_d steer 157.3 \
-                                      161.0 xp_src_dump src_d dump 155.805 \
-                                      169.0 xp_snk_out snk_d steer 175.9 \
-                                      177.0 xp_snk_dump snk_d dump 174.405} {
+foreach {x name source drain} {153.0 xp_src_out src_d steer 161.0 xp_src_dump src_d dump \
+                               169.0 xp_snk_out snk_d steer 177.0 xp_snk_dump snk_d dump} {
     device $name pfet_g5v0d10v5 $x $switch_y w 1 l 0.5 nf 1
     set source_x [expr {$x - 0.395}]
     set drain_x [expr {$x + 0.395}]
@@ -290,41 +287,81 @@ foreach {x name source drain gate_x} {153.0 xp_src_out src_d steer 157.3 \
     vwire metal2 $ring_x $switch_y $route_y(vdda)
     via via2 $ring_x $route_y(vdda)
     lappend route_x(vdda) $ring_x
+}
 
-    # Gate from the level shifter, jogged on metal3
-    set jog_y [expr {21.5 + 0.9 * $switch_index}]
-    rect metal1 [expr {$x - 0.23}] 27.1 [expr {$x + 0.23}] [expr {$switch_y - 0.82}]
-    via via1 $x 27.3
-    vwire metal2 $x 27.3 $jog_y
-    via via2 $x $jog_y
-    hwire metal3 $jog_y $x $gate_x 0.5
-    via via2 $gate_x $jog_y
-    vwire metal2 $gate_x 19.65 $jog_y
-    incr switch_index
+# SWITCH DRIVERS
+# An inverter under each switch, NMOS left and PMOS right. Its input comes
+# from the shifter output below on metal1, and its output goes straight up
+# into the switch's gate.
+set driver_y 23.4
+set input_y 20.3
+set driver_vss_y 21.0
+foreach {x name input_x} {153.0 src_out 155.805 161.0 src_dump 157.3 \
+                          169.0 snk_out 174.405 177.0 snk_dump 175.9} {
+    set nmos_x [expr {$x - 1.8}]
+    set pmos_x [expr {$x + 1.8}]
+    device xn_${name}_drive nfet_g5v0d10v5 $nmos_x $driver_y w 1 l 0.5 nf 1
+    device xp_${name}_drive pfet_g5v0d10v5 $pmos_x $driver_y w 2 l 0.5 nf 1
+
+    hwire metal1 $driver_y [expr {$nmos_x + 0.395}] [expr {$pmos_x - 0.395}]
+    rect metal1 [expr {$x - 0.23}] [expr {$driver_y - 0.15}] [expr {$x + 0.23}] [expr {$switch_y - 0.82}]
+
+    rect metal1 [expr {$nmos_x - 0.23}] [expr {$input_y - 0.15}] [expr {$nmos_x + 0.23}] [expr {$driver_y - 0.66}]
+    rect metal1 [expr {$pmos_x - 0.23}] [expr {$input_y - 0.15}] [expr {$pmos_x + 0.23}] [expr {$driver_y - 1.205}]
+    hwire metal1 $input_y [expr {min($nmos_x, $input_x)}] [expr {max($pmos_x, $input_x)}]
+    vwire metal2 $input_x 19.7 $input_y
+    via via1 $input_x $input_y
+
+    set ring_x [expr {$nmos_x - 1.065}]
+    set source_x [expr {$nmos_x - 0.395}]
+    via mcon $ring_x $driver_y
+    hwire metal1 $driver_y $ring_x $source_x 0.4
+    via via1 $source_x $driver_y
+    vwire metal2 $source_x $driver_vss_y $driver_y
+    via via2 $source_x $driver_vss_y
+    lappend driver_vss_x $source_x
+
+    set ring_x [expr {$pmos_x + 1.065}]
+    set source_x [expr {$pmos_x + 0.395}]
+    via mcon $ring_x $driver_y
+    hwire metal1 $driver_y $source_x $ring_x 0.4
+    via via1 $source_x $driver_y
+    vwire metal2 $source_x 19.4 $driver_y
+    via via2 $source_x 19.4
 }
 
 # OUTPUT FILTER
-# Steer keeps the switches' track at y 34.8. The track ends between the
-# resistor's two bars, and the out track to the port starts there.
-set filter_c_x 164.0
-set filter_c_y 50.0
-device xfilter_c cap_mim_m3_1 $filter_c_x $filter_c_y w 22 l 22
-set plate_bottom [expr {$filter_c_y - 10.805}]
+# Two of the largest MIM capacitors the generator draws, one above the
+# other. Steer keeps the switches' track at y 34.8 and climbs to the lower
+# top plate on met4. The track ends between the resistor's two bars, and the
+# out track to the port starts there.
+set filter_c_x 167.1
+set filter_c_y {60.5 94.0}
+device xfilter_c1 cap_mim_m3_1 $filter_c_x [lindex $filter_c_y 0] w 30 l 30
+device xfilter_c2 cap_mim_m3_1 $filter_c_x [lindex $filter_c_y 1] w 30 l 30
+set plate_bottom [expr {[lindex $filter_c_y 0] - 14.805}]
 set steer_x 165.0
 via via3 $steer_x $route_y(steer)
 vwire metal4 $steer_x $route_y(steer) [expr {$plate_bottom + 0.3}] 0.5
+vwire metal4 $steer_x [expr {[lindex $filter_c_y 0] + 14.5}] [expr {[lindex $filter_c_y 1] - 14.5}] 0.5
 lappend route_x(steer) $steer_x
 
-# Bottom plate down to the vss rail on met4, clear of the shifter's met4
-set bottom_x [expr {$filter_c_x + 11.67}]
-vwire metal4 $bottom_x 1.0 [expr {$filter_c_y - 10.5}] 0.5
-via via3 $bottom_x 1.0
+# Bottom plates down to the vss rail on met4. Above the shifters the path
+# jogs left, clear of the shifter's met4, and picks up the drivers' vss strap.
+set bottom_x [expr {$filter_c_x + 15.67}]
+set rail_x 175.67
+vwire metal4 $bottom_x $driver_vss_y [expr {[lindex $filter_c_y 1] - 14.5}] 0.5
+hwire metal4 $driver_vss_y $rail_x $bottom_x 0.5
+vwire metal4 $rail_x 1.0 $driver_vss_y 0.5
+via via3 $rail_x 1.0
+via via3 $bottom_x $driver_vss_y
+hwire metal3 $driver_vss_y [tcl::mathfunc::min {*}$driver_vss_x] $bottom_x 0.5
 
-# Two 25 um bars in series with both ends at the bottom
+# Two 6.25 um bars in series with both ends at the bottom
 set filter_r_x 179.5
-set filter_r_y 55.0
-device xfilter_r res_high_po_0p35 $filter_r_x $filter_r_y l 25 nx 2
-set head [expr {12.5 + 0.9975}]
+set filter_r_y 43.6
+device xfilter_r res_high_po_0p35 $filter_r_x $filter_r_y l 6.25 nx 2
+set head [expr {3.125 + 0.9975}]
 set low_contact [expr {round(($filter_r_y - $head) * 100) / 100.0}]
 set high_contact [expr {round(($filter_r_y + $head) * 100) / 100.0}]
 set steer_bar [expr {$filter_r_x - 0.415}]
@@ -338,7 +375,7 @@ foreach {net x} [list steer $steer_bar out $out_bar] {
     lappend route_x($net) $x
 }
 
-# Resistor ring to the bottom plate's met4
+# Resistor ring to the bottom plates' met4
 set ring_x [expr {$filter_r_x - 1.155}]
 stack $ring_x $filter_r_y 0 4
 hwire metal4 $filter_r_y $bottom_x $ring_x 0.5
