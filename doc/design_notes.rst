@@ -348,12 +348,31 @@ Benches
        - 147
        - 2.0
 
-- **Range B gain on the extracted core.** ``gain_b`` reads each window's
+- **Range B gain on the extracted core.** ``gain_b`` read each window's
   charge 5.0 to 6.3 % below 600 nA times one clock on the extracted core, and
-  ``zero_b`` moved from +45 pA on the schematic to -124 to -166 pA. The
-  copies' DC currents through the extracted core are within 0.03 % of each
-  other (``core_copy``), so the windows themselves come out short or lose
-  charge. The cause is not found yet; the stretch row stays missed.
+  ``zero_b`` moved from +45 pA on the schematic to -124 to -166 pA, while the
+  copies' DC currents through the core matched within 0.03 %
+  (``core_copy``). Two causes were found in instrumented reruns of the
+  extracted ``gain_b``. Each switch gate hung on a level shifter's weak
+  pull-up, so a switch opened over about 8 ns, and at the end of a window
+  the charge on ``steer`` ran back through the opening output switch into
+  the dump. And a window's charge lifted ``steer`` by Q over the 1 pF filter
+  capacitor, taking the copy's drain (about 90 fF with wiring) with it, whose
+  charge then went to the dump. Each switch now has its own inverter, fed by
+  the shifter output that falls when the switch must open, and the filter
+  is two 30 by 30 um MIM capacitors (3.65 pF, the largest the kit's
+  generator draws) with 13 kohm, which keeps its 50 ns. ``gain_b`` then read
+  -1.53 % at tt, -1.83 % at ss_cold and -1.31 % at ff_hot, and ``zero_b``
+  +7.5, -0.9 and +8.9 pA (``signoff sim``, extracted core, commit f6ae1cb).
+  The copy's drain now floats for about 5 ns at each edge and rises about
+  0.1 V at tt.
+- **Filter charge in the gain reading.** About 0.8 % of the remaining
+  ``gain_b`` figure is the reading, not lost charge. The post counts 500 pF
+  at ``we``, but the filter capacitor follows ``we`` through its resistor and
+  at count 15 still holds its share of the window's charge, since the
+  integrator has taken only about a tenth of it. Read again with 503.7 pF,
+  the same tt run gives -0.71 %. The post is left as it is, so the row reads
+  the larger error.
 
 - **Clock pin load and run time.** The 20 fF wire load on the clock pin,
   behind the bench's 50 ohm source, is a 1 ps pole. Its truncation error

@@ -22,7 +22,7 @@ The bitstream estimate after N loop periods is I = 600 nA · (2·N1/N − 1) · 
 | `ctrl_amp` | `circuits/ctrl_amp.sp` | Two-stage Miller op-amp, PMOS input pair, class-AB output with a floating control pair |
 | `integrator` | `circuits/integrator.sp` | Two-stage Miller OTA with NMOS input pair, 10 pF MIM feedback capacitor, two-step reset through 285 kohm then 55 kohm of poly |
 | `comparator` | `circuits/comparator.sp` | Cascoded NMOS preamplifier comparing `int_out` with `we`, StrongARM latch, NOR SR latch, 5 V inverter on dvdd to the logic |
-| `gated_ref` | `circuits/gated_ref.sp` | Cascoded NMOS sink copy and wide-swing cascoded PMOS source copy of `iref`, four equal PMOS steering switches, 50 ns RC into `we` |
+| `gated_ref` | `circuits/gated_ref.sp` | Cascoded NMOS sink copy and wide-swing cascoded PMOS source copy of `iref`, four equal PMOS steering switches, each opened by its own inverter, 50 ns RC (3.65 pF, 13 kohm) into `we` |
 | `level_shift` | `circuits/level_shift.sp` | Cross-coupled PMOS pair with NMOS pull-downs, powering up with its output low |
 | `bias` | `circuits/bias.sp` | Beta-multiplier reference with start-up, gain-of-two `vwe` amplifier with equal poly resistors, `vdump` follower with 20 pF decoupling |
 | `core` | `circuits/core.sp` | Integrator, comparator, gated reference and level shifters |
