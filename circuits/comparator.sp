@@ -4,7 +4,7 @@
 * The latch kicks only amp_p and amp_n. The cascodes hold the pair's drains
 * and the capacitors hold their kick under 0.5 V, so the inputs carry the same
 * gate charge whatever the strobe does. With the cascode gates on vdda the
-* loads may drop about one threshold, which sets the gain at 14 to 22.
+* loads may drop about one threshold, which sets the gain at 13 to 20.
 * The capacitors also set a time constant near 100 ns. In range A the
 * decision then acts like one taken 100 ns before the strobe.
 xpre_tail pre_tail ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; 2 uA from the integrator's 1 uA diode
@@ -12,16 +12,19 @@ xpre_inp pair_n inp pre_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=10 as=11.6 
 xpre_inn pair_p inn pre_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=10 as=11.6 ad=11.6 ps=80.58 pd=80.58 ; matches xpre_inp
 xcas_n amp_n vdda pair_n vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; narrow, so its drop leaves the load room
 xcas_p amp_p vdda pair_p vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; matches xcas_n
-xload_p vdda amp_p vss sky130_fd_pr__res_high_po_0p35 l=1000 ; about 0.94 Mohm
-xload_n vdda amp_n vss sky130_fd_pr__res_high_po_0p35 l=1000 ; matches xload_p
+xload_p vdda amp_p vss sky130_fd_pr__res_high_po_0p35 l=900 ; about 0.9 Mohm, short enough to keep the clamps off at balance
+xload_n vdda amp_n vss sky130_fd_pr__res_high_po_0p35 l=900 ; matches xload_p
 xhold_p amp_p vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; about 50 fF against the latch's kick
 xhold_n amp_n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; matches xhold_p
 
 * SWING CLAMPS
 * With the inputs far apart the whole tail runs through one load, which would
 * pull that cascode into triode and let the latch kick its pair drain and so
-* the input. Each clamp holds its node about 0.25 V above the cascode source
-* and is off by several hundred mV when the inputs are close.
+* the input. Each clamp holds its node about 0.25 V above the cascode source.
+* With the inputs close a clamp sees the load's drop as its gate-source
+* voltage, and that drop is largest with high passives at ff and 70 C. There
+* 1000 um loads let each clamp carry 35 nA at balance, which cut the gain
+* from 19 to 10. The 900 um loads leave it 6 nA.
 xclamp_p vdda vdda amp_p vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; 8x the cascode's W/L, so it clamps above the cascode's knee
 xclamp_n vdda vdda amp_n vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; matches xclamp_p
 

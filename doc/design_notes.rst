@@ -147,12 +147,56 @@ Comparator
   above its cascode's source (``comp_kick_far``: 2.5 to 6.7 mV before, 0.26
   to 0.46 mV after, schematic). A short wide clamp (5/0.5) leaked at a 1 V
   drop and moved the balanced nodes 45 mV; 4/1 moves them 0.3 mV.
-- **Threshold at the fast crossings (open).** After the clamps went in, the
-  crossings ff_hot_low_supply and ff_passives_high read the threshold at
-  -3.93 and -5.64 mV (3 sigma of five samples, ``make crossings`` at commit
-  23cae04), against +-3.75 mV; before the clamps they read within +-2 mV.
-  At ff and 70 C the clamps likely conduct with the inputs balanced, and
-  their mismatch then shifts the loads. Not mended yet.
+- **Threshold at the fast crossings.** After the clamps went in, ``make
+  crossings`` read the threshold at -3.93 mV at ff_hot_low_supply and
+  -5.64 mV at ff_passives_high, against +-3.75 mV. Those figures are 3 sigma
+  of five samples, and sample 3 alone sets them. Its input pair, latch pair
+  and precharge devices all push the threshold the same way (-2.40 and
+  -3.47 mV), and with 30 samples the same circuit meets both crossings. The
+  clamps also moved the random draws of the latch devices that follow them
+  in the netlist, so the five samples taken before the clamps were other
+  circuits.
+
+  The clamps did cost gain at ff_passives_high. There the 1000 um loads drop
+  1.17 V at balance, each clamp carried 35 nA, and the preamplifier's gain
+  fell from 19 to 10. A fit of the 30 thresholds to the devices' threshold
+  shifts gives 0.12 mV per mV of latch pair mismatch there, against 0.065 at
+  ff_hot_low_supply, where the clamps carry 1 nA. With the clamps' gates tied
+  to their sources, which keeps the same draws, ff_passives_high reads
+  +-2.30 mV. The loads are now 900 um (0.9 Mohm). That leaves each clamp
+  6 nA at ff_passives_high and puts the gain at 13 to 20 at every corner and
+  crossing. The lower gain at ff_hot costs 0.15 mV of threshold there, and
+  tt and ss_cold move by less than 0.07 mV.
+  ``comp_kick`` fell from 0.21, 0.16 and 0.30 mV to 0.15, 0.11 and 0.23 mV
+  (tt, ss_cold, ff_hot), and ``comp_kick_far`` and the decision time did not
+  change.
+
+  .. list-table:: Threshold, mean +-3 sigma of 30 samples, schematic
+     :header-rows: 1
+
+     * - Corner
+       - 1000 um loads
+       - 900 um loads
+     * - tt
+       - -2.29 to +2.28 mV
+       - -2.35 to +2.31 mV
+     * - ss_cold
+       - -2.19 to +2.18 mV
+       - -2.20 to +2.20 mV
+     * - ff_hot
+       - -2.45 to +2.47 mV
+       - -2.62 to +2.60 mV
+     * - ff_hot_low_supply
+       - -2.49 to +2.52 mV
+       - -2.65 to +2.63 mV
+     * - ff_passives_high
+       - -3.28 to +3.29 mV
+       - -2.42 to +2.47 mV
+
+  Five samples are too few for this row. The first five of the 30 runs
+  above still read -3.97 mV at ff_passives_high, -4.18 mV at
+  ff_hot_low_supply and -3.79 mV at tt, so ``make crossings`` will record
+  misses until it takes 30 samples for the comparator.
 - **Deck slips.** A ``>`` in an ngspice ``let`` redirects the output to a
   file, which gave a false threshold of -2.36 mV; the decks use ``gt`` and
   ``lt``. A loop variable named ``strobe`` hid the node ``v(strobe)``.

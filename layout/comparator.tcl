@@ -218,7 +218,7 @@ foreach name {vdda_low vdda_shield} {
 }
 
 # LOAD RESISTORS
-# xload_p (A) and xload_n (B) interleaved A B B A over 50 bars of 40 um
+# xload_p (A) and xload_n (B) interleaved A B B A over 50 bars of 36 um
 # with a dummy bar at each end. A runs through its bars with jumps on
 # metal2 at the top and straps on metal1 at the bottom, B the other way
 # round, so neither crosses the other on one metal. Both meet vdda at the
@@ -226,13 +226,13 @@ foreach name {vdda_low vdda_shield} {
 set load_x 27.0
 set load_y 89.0
 set bar_pitch 0.83
-device xload res_high_po_0p35 $load_x $load_y l 40 nx 52
+device xload res_high_po_0p35 $load_x $load_y l 36 nx 52
 proc bar {index} {
     global load_x bar_pitch
     expr {$load_x + ($index - 25.5) * $bar_pitch}
 }
-set top [expr {$load_y + 21.0}]
-set bottom [expr {$load_y - 21.0}]
+set top [expr {$load_y + 19.0}]
+set bottom [expr {$load_y - 19.0}]
 proc strap {first second y} {
     rect metal1 [expr {[bar $first] - 0.125}] [expr {$y - 1.05}] \
         [expr {[bar $second] + 0.125}] [expr {$y + 1.05}]
@@ -268,7 +268,7 @@ foreach y [list $top $bottom] {
     via mcon $ring_right $y
     rect metal1 [expr {[bar 51] - 0.125}] [expr {$y - 0.2}] $ring_right [expr {$y + 0.2}]
 }
-set ring_bottom [expr {$load_y - 22.645}]
+set ring_bottom [expr {$load_y - 20.645}]
 via mcon 13.0 $ring_bottom
 vwire metal1 13.0 46.8 $ring_bottom
 
