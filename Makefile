@@ -35,20 +35,21 @@ layout-png: layout
 	$(PYTHON_EXE) layout/render.py build/layout/core.gds doc/core_layout.png --width 1600
 
 # The blocks' shortest benches at the crossings, outside CI, each corner in
-# two runs: nominal, then the mismatch rows with five samples. The record is
+# two runs: nominal, then the mismatch rows with their 30 samples. The record is
 # rewritten from the logs.
 CROSSING_CORNERS := ss_cold_high_supply ff_hot_low_supply ss_passives_low ff_passives_high
 CROSSING_BENCHES := ctrl_loop int_loop int_reset int_release vwe_loop vdump_loop bias_startup psr_we noise_b ls_switch comp_kick comp_kick_far comp_decision
 CROSSING_MISMATCH := copy_match comp_threshold
+CROSSING_JOBS ?= 2
 
 crossings: rtl
 	mkdir -p build/crossings
 	git describe --always --dirty > build/crossings/commit
 	for corner in $(CROSSING_CORNERS); do \
-	  $(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 2 \
+	  $(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j $(CROSSING_JOBS) \
 	    --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1; \
 	  echo $$? > build/crossings/$$corner.status; \
-	  $(SIGNOFF) sim crossings/crossings.toml $(CROSSING_MISMATCH) --corner $$corner --samples 5 -j 2 \
+	  $(SIGNOFF) sim crossings/crossings.toml $(CROSSING_MISMATCH) --corner $$corner --samples 30 -j $(CROSSING_JOBS) \
 	    --out build/crossings/$$corner-mismatch > build/crossings/$$corner-mismatch.log 2>&1; \
 	  echo $$? > build/crossings/$$corner-mismatch.status; \
 	done

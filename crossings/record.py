@@ -35,8 +35,8 @@ def main(paths):
         "",
         "Written by ``crossings/record.py`` from the logs of ``make crossings``; do not",
         "edit by hand. Each block's shortest bench ran on the schematic at four",
-        "crossings that no signed-off corner covers. Mismatch rows took five samples",
-        f"here, not thirty. The runs were made at commit {commit}.",
+        "crossings that no signed-off corner covers, the mismatch rows with their",
+        f"thirty samples. The runs were made at commit {commit}.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -49,7 +49,7 @@ def main(paths):
     ]
     missed = 0
     for path in paths:
-        corner = os.path.basename(path)[: -len(".log")].replace("-mismatch", " (5 samples)")
+        corner = os.path.basename(path)[: -len(".log")].replace("-mismatch", " (30 samples)")
         status, rows = read_log(path)
         for name, verdict, text in rows:
             missed += verdict != "met"
