@@ -169,7 +169,9 @@ Comparator
   tt and ss_cold move by less than 0.07 mV.
   ``comp_kick`` fell from 0.21, 0.16 and 0.30 mV to 0.15, 0.11 and 0.23 mV
   (tt, ss_cold, ff_hot), and ``comp_kick_far`` and the decision time did not
-  change.
+  change. These figures are from ``signoff sim`` on the schematic at commit
+  77bce11, 30 samples for the threshold, and ``make crossings`` now takes
+  its mismatch rows with 30 samples as well.
 
   .. list-table:: Threshold, mean +-3 sigma of 30 samples, schematic
      :header-rows: 1
