@@ -3,8 +3,8 @@ Crossings
 
 Written by ``crossings/record.py`` from the logs of ``make crossings``; do not
 edit by hand. Each block's shortest bench ran on the schematic at four
-crossings that no signed-off corner covers. Mismatch rows took five samples
-here, not thirty. The runs were made at commit 23cae04.
+crossings that no signed-off corner covers, the mismatch rows with their
+thirty samples. The runs were made at commit 18a5181.
 
 .. list-table::
    :header-rows: 1
@@ -17,7 +17,7 @@ here, not thirty. The runs were made at commit 23cae04.
    * - ss_cold_high_supply
      - ``noise_b``
      - met
-     - 1.99982 pA rms (at most 5) at ss_cold_high_supply
+     - 2.00735 pA rms (at most 5) at ss_cold_high_supply
    * - ss_cold_high_supply
      - ``ctrl_phase_margin``
      - met
@@ -65,7 +65,7 @@ here, not thirty. The runs were made at commit 23cae04.
    * - ss_cold_high_supply
      - ``comparator_kick_we``
      - met
-     - 0.195 mV (at most 5) at ss_cold_high_supply
+     - 0.132 mV (at most 5) at ss_cold_high_supply
    * - ss_cold_high_supply
      - ``comparator_decision``
      - met
@@ -73,11 +73,11 @@ here, not thirty. The runs were made at commit 23cae04.
    * - ss_cold_high_supply
      - ``comparator_decision_time``
      - met
-     - 5.625 ns (at most 15) at ss_cold_high_supply
+     - 5.636 ns (at most 15) at ss_cold_high_supply
    * - ss_cold_high_supply
      - ``comparator_kick_we_far``
      - met
-     - 0.307 mV (at most 2) at ss_cold_high_supply
+     - 0.306 mV (at most 2) at ss_cold_high_supply
    * - ss_cold_high_supply
      - ``integrator_release_we_kick``
      - met
@@ -86,18 +86,18 @@ here, not thirty. The runs were made at commit 23cae04.
      - ``integrator_release_gate_off``
      - met
      - 218.468 ns (at most 500) at ss_cold_high_supply; 3 values from 218.45 to 218.47
-   * - ss_cold_high_supply (5 samples)
+   * - ss_cold_high_supply (30 samples)
      - ``copy_match_random``
      - met
-     - -1.335822 % (at least -1.5, at most 1.5) at ss_cold_high_supply, 3sigma of 5 samples; 2 values from -1.3358 to 1.0582
-   * - ss_cold_high_supply (5 samples)
+     - 1.112503 % (at least -1.5, at most 1.5) at ss_cold_high_supply, 3sigma of 30 samples; 2 values from -1.0336 to 1.1125
+   * - ss_cold_high_supply (30 samples)
      - ``comparator_threshold``
      - met
-     - -3.341395 mV (at least -3.75, at most 3.75) at ss_cold_high_supply, 3sigma of 5 samples; 2 values from -3.3414 to 3.0175
+     - -2.171622 mV (at least -3.75, at most 3.75) at ss_cold_high_supply, 3sigma of 30 samples; 2 values from -2.1716 to 2.1622
    * - ff_hot_low_supply
      - ``noise_b``
      - met
-     - 1.94087 pA rms (at most 5) at ff_hot_low_supply
+     - 1.94692 pA rms (at most 5) at ff_hot_low_supply
    * - ff_hot_low_supply
      - ``ctrl_phase_margin``
      - met
@@ -145,7 +145,7 @@ here, not thirty. The runs were made at commit 23cae04.
    * - ff_hot_low_supply
      - ``comparator_kick_we``
      - met
-     - 0.225 mV (at most 5) at ff_hot_low_supply
+     - 0.177 mV (at most 5) at ff_hot_low_supply
    * - ff_hot_low_supply
      - ``comparator_decision``
      - met
@@ -153,11 +153,11 @@ here, not thirty. The runs were made at commit 23cae04.
    * - ff_hot_low_supply
      - ``comparator_decision_time``
      - met
-     - 5.4 ns (at most 15) at ff_hot_low_supply
+     - 5.415 ns (at most 15) at ff_hot_low_supply
    * - ff_hot_low_supply
      - ``comparator_kick_we_far``
      - met
-     - 0.624 mV (at most 2) at ff_hot_low_supply
+     - 0.617 mV (at most 2) at ff_hot_low_supply
    * - ff_hot_low_supply
      - ``integrator_release_we_kick``
      - met
@@ -166,22 +166,18 @@ here, not thirty. The runs were made at commit 23cae04.
      - ``integrator_release_gate_off``
      - met
      - 201.222 ns (at most 500) at ff_hot_low_supply; 3 values from 201.2 to 201.22
-   * - ff_hot_low_supply (5 samples)
+   * - ff_hot_low_supply (30 samples)
      - ``copy_match_random``
      - met
-     - -1.157843 % (at least -1.5, at most 1.5) at ff_hot_low_supply, 3sigma of 5 samples; 2 values from -1.1578 to 0.89834
-   * - ff_hot_low_supply (5 samples)
+     - 0.9633965 % (at least -1.5, at most 1.5) at ff_hot_low_supply, 3sigma of 30 samples; 2 values from -0.91415 to 0.9634
+   * - ff_hot_low_supply (30 samples)
      - ``comparator_threshold``
-     - missed
-     - -3.9287 mV (at least -3.75, at most 3.75) at ff_hot_low_supply, 3sigma of 5 samples; 2 values from -3.9287 to 3.5025, 1 outside
-   * - ff_hot_low_supply (5 samples)
-     - (the run)
-     - exit 1
-     - see its log
+     - met
+     - -2.647728 mV (at least -3.75, at most 3.75) at ff_hot_low_supply, 3sigma of 30 samples; 2 values from -2.6477 to 2.6305
    * - ss_passives_low
      - ``noise_b``
      - met
-     - 1.92957 pA rms (at most 5) at ss_passives_low
+     - 1.93517 pA rms (at most 5) at ss_passives_low
    * - ss_passives_low
      - ``ctrl_phase_margin``
      - met
@@ -229,7 +225,7 @@ here, not thirty. The runs were made at commit 23cae04.
    * - ss_passives_low
      - ``comparator_kick_we``
      - met
-     - 0.068 mV (at most 5) at ss_passives_low
+     - 0.035 mV (at most 5) at ss_passives_low
    * - ss_passives_low
      - ``comparator_decision``
      - met
@@ -237,11 +233,11 @@ here, not thirty. The runs were made at commit 23cae04.
    * - ss_passives_low
      - ``comparator_decision_time``
      - met
-     - 6.393 ns (at most 15) at ss_passives_low
+     - 6.402 ns (at most 15) at ss_passives_low
    * - ss_passives_low
      - ``comparator_kick_we_far``
      - met
-     - 0.534 mV (at most 2) at ss_passives_low
+     - 0.525 mV (at most 2) at ss_passives_low
    * - ss_passives_low
      - ``integrator_release_we_kick``
      - met
@@ -250,18 +246,18 @@ here, not thirty. The runs were made at commit 23cae04.
      - ``integrator_release_gate_off``
      - met
      - 213.413 ns (at most 500) at ss_passives_low; 3 values from 213.39 to 213.41
-   * - ss_passives_low (5 samples)
+   * - ss_passives_low (30 samples)
      - ``copy_match_random``
      - met
-     - -1.358276 % (at least -1.5, at most 1.5) at ss_passives_low, 3sigma of 5 samples; 2 values from -1.3583 to 1.0328
-   * - ss_passives_low (5 samples)
+     - 1.087571 % (at least -1.5, at most 1.5) at ss_passives_low, 3sigma of 30 samples; 2 values from -1.0561 to 1.0876
+   * - ss_passives_low (30 samples)
      - ``comparator_threshold``
      - met
-     - -3.366691 mV (at least -3.75, at most 3.75) at ss_passives_low, 3sigma of 5 samples; 2 values from -3.3667 to 2.9349
+     - -2.311071 mV (at least -3.75, at most 3.75) at ss_passives_low, 3sigma of 30 samples; 2 values from -2.3111 to 2.3063
    * - ff_passives_high
      - ``noise_b``
      - met
-     - 2.01909 pA rms (at most 5) at ff_passives_high
+     - 2.02726 pA rms (at most 5) at ff_passives_high
    * - ff_passives_high
      - ``ctrl_phase_margin``
      - met
@@ -309,7 +305,7 @@ here, not thirty. The runs were made at commit 23cae04.
    * - ff_passives_high
      - ``comparator_kick_we``
      - met
-     - 0.407 mV (at most 5) at ff_passives_high
+     - 0.313 mV (at most 5) at ff_passives_high
    * - ff_passives_high
      - ``comparator_decision``
      - met
@@ -317,11 +313,11 @@ here, not thirty. The runs were made at commit 23cae04.
    * - ff_passives_high
      - ``comparator_decision_time``
      - met
-     - 4.761 ns (at most 15) at ff_passives_high
+     - 4.721 ns (at most 15) at ff_passives_high
    * - ff_passives_high
      - ``comparator_kick_we_far``
      - met
-     - 0.37 mV (at most 2) at ff_passives_high
+     - 0.369 mV (at most 2) at ff_passives_high
    * - ff_passives_high
      - ``integrator_release_we_kick``
      - met
@@ -330,18 +326,14 @@ here, not thirty. The runs were made at commit 23cae04.
      - ``integrator_release_gate_off``
      - met
      - 212.938 ns (at most 500) at ff_passives_high; 3 values from 212.92 to 212.94
-   * - ff_passives_high (5 samples)
+   * - ff_passives_high (30 samples)
      - ``copy_match_random``
      - met
-     - -1.144324 % (at least -1.5, at most 1.5) at ff_passives_high, 3sigma of 5 samples; 2 values from -1.1443 to 0.91424
-   * - ff_passives_high (5 samples)
+     - 0.9786917 % (at least -1.5, at most 1.5) at ff_passives_high, 3sigma of 30 samples; 2 values from -0.90058 to 0.97869
+   * - ff_passives_high (30 samples)
      - ``comparator_threshold``
-     - missed
-     - -5.642808 mV (at least -3.75, at most 3.75) at ff_passives_high, 3sigma of 5 samples; 2 values from -5.6428 to 4.6368, 2 outside
-   * - ff_passives_high (5 samples)
-     - (the run)
-     - exit 1
-     - see its log
+     - met
+     - 2.471235 mV (at least -3.75, at most 3.75) at ff_passives_high, 3sigma of 30 samples; 2 values from -2.4203 to 2.4712
 
-Rows not met: 2.
+Rows not met: 0.
 

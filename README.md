@@ -65,7 +65,7 @@ The figures come from the clean-clone CI run (`.ci/run`) of commit 03f81a0, at t
 | Copies with `iref` fed by a plain PMOS pair (project row) | ±0.1 % | −0.82 % | ss_cold | schematic | missed, pending |
 | Model agreement, logic slack and routing, INL | | | | | not built yet |
 
-Every other project row in `signoff/channel.toml` is met in that run. The crossings that no corner covers are recorded in `doc/crossings.rst`; the comparator's threshold misses there at the two fast crossings. A whole `.ci/run` on a clean clone took 30.9 minutes on 8 cores and 197 CPU-minutes; one 256-cycle loop run takes about 11 CPU-minutes at tt on the extracted core. CPU-minutes by bench are in `doc/design_notes.rst`.
+Every other project row in `signoff/channel.toml` is met in that run. The crossings that no corner covers are recorded in `doc/crossings.rst`, every row met there with the mismatch rows at 30 samples (commit 18a5181). A whole `.ci/run` on a clean clone took 30.9 minutes on 8 cores and 197 CPU-minutes; one 256-cycle loop run takes about 11 CPU-minutes at tt on the extracted core. CPU-minutes by bench are in `doc/design_notes.rst`.
 
 ## Pins
 
