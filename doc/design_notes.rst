@@ -340,13 +340,13 @@ Overload
 Benches
 -------
 
-- **CPU time by bench.** From the clean-clone CI run of commit 699f3c2 on
+- **CPU time by bench.** From the clean-clone CI run of commit 6b65c35 on
   8 cores, each run's time from its deck to its log, channel benches on the
-  extracted core. That ``.ci/run`` took 32.8 minutes and 218 CPU-minutes
-  with one bench failing early; the run of commit 03f81a0 took 30.9 minutes
-  and 197 CPU-minutes, just over the 30 minutes we aim at, and the run of
-  9aef8b1, on the same circuits, 39.9 minutes and 255 CPU-minutes. The loop runs
-  alone are 82 minutes.
+  extracted core, with eight runs sharing the machine. That ``.ci/run`` took
+  23.6 minutes and 178 CPU-minutes (user and system time of the whole run),
+  against 39.9 minutes and 255 CPU-minutes for commit 9aef8b1 before the
+  5 ns clock edges. The simulations account for 176 CPU-minutes and the
+  loop runs alone for 64.
 
   .. list-table::
      :header-rows: 1
@@ -356,43 +356,43 @@ Benches
        - CPU-minutes
      * - ``loop_pos400``, ``loop_neg400``
        - 3 each
-       - 35.4, 35.3
+       - 27.2, 27.2
      * - ``overload_b_source``
        - 6
-       - 23.1
+       - 18.2
      * - ``zero_b``
        - 3
-       - 19.7
+       - 16.6
      * - ``startup_cell``
        - 6
-       - 19.0
+       - 14.4
      * - ``gain_b``
        - 3
-       - 15.2
+       - 13.1
      * - ``start_b``
        - 3
-       - 13.0
-     * - ``overload_b``
-       - 3
-       - 12.6
+       - 10.5
      * - ``range_aba``
        - 1
-       - 12.4
-     * - ``loop_pos250``
-       - 1
-       - 10.8
+       - 10.2
+     * - ``overload_b``
+       - 3
+       - 9.6
      * - ``comp_threshold``
        - 30
-       - 10.4
+       - 9.5
+     * - ``loop_pos250``
+       - 1
+       - 9.2
      * - ``dvdd_late``
        - 3
-       - 6.6
+       - 5.1
      * - ``power``
        - 1
-       - 3.5
+       - 2.9
      * - the other block benches, together
-       - 147
-       - 2.0
+       - 135
+       - 2.3
 
 - **Range B gain on the extracted core.** ``gain_b`` read each window's
   charge 5.0 to 6.3 % below 600 nA times one clock on the extracted core, and

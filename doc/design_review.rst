@@ -200,7 +200,8 @@ Review of the first cut
        schematic. On the extracted core a run took about 11; with 5 ns
        clock edges instead of 1 ns it takes 7.9 (``loop_pos250`` at tt,
        same count and kick), still over the 5 asked. The one 400 us run
-       now starts first in CI instead of trailing it.
+       now starts first in CI instead of trailing it. The clean-clone CI
+       of commit 6b65c35 took 23.6 minutes and 178 CPU-minutes.
      - CPU-minutes per bench in the design notes; ``signoff/pending``
    * - R21
      - The ``iref`` pin sits at 2.4 to 2.6 V.

@@ -33,39 +33,39 @@ The conversion control and its testbench are in `rtl/` and `tb/`. The benches ar
 
 ## Results
 
-The figures come from the clean-clone CI run (`.ci/run`) of commit 03f81a0, at the corners tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, 0 C) and ff_hot (ff, 3.6 V, 70 C). Every channel bench simulates the drawn core extracted with capacitance (`signoff/core.toml`), with the control amplifier, the bias and the kit's logic cells as schematics; the block benches simulate their block's schematic. Mismatch rows use 30 fixed-seed samples at tt.
+The figures come from the clean-clone CI run (`.ci/run`) of commit 6b65c35, at the corners tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, 0 C) and ff_hot (ff, 3.6 V, 70 C). Every channel bench simulates the drawn core extracted with capacitance (`signoff/core.toml`), with the control amplifier, the bias and the kit's logic cells as schematics; the block benches simulate their block's schematic. Mismatch rows use 30 fixed-seed samples at tt.
 
 | Row | Limit | Result (worst) | Where | Netlist | Status |
 |---|---|---|---|---|---|
 | Bitstream error at +250 nA, range A, 256 cycles | ±1.5 %FS | −0.26 %FS | tt | extracted core | met |
 | Bitstream error at +400 nA, range A, 256 cycles | ±2.5 %FS | +0.53 %FS | ss_cold | extracted core | met at all corners |
 | Bitstream error at −400 nA, range A, 256 cycles | ±2.5 %FS | −0.54 %FS | tt | extracted core | met at all corners |
-| Zero-input error, range B, 70 C | ±250 pA | −166 pA | ss_cold | extracted core | met at all corners |
-| Input-referred noise, range B, 1 to 100 Hz (estimate from .noise) | 5 pA rms | 2.02 pA rms | ss_cold | schematic | met, without the poly resistors' flicker |
+| Zero-input error, range B, 70 C | ±250 pA | +8.8 pA | ff_hot | extracted core | met at all corners |
+| Input-referred noise, range B, 1 to 100 Hz (estimate from .noise) | 5 pA rms | 2.03 pA rms | ss_cold | schematic | met, without the poly resistors' flicker |
 | The same with the cell returned to `ce` through the control amplifier (project row) | 5 pA rms | 2.34 pA rms | ss_cold | schematic | met |
 | Control-amplifier offset, mean ±3 sigma | ±15 mV | −7.5 to +7.2 mV | tt | schematic | met |
 | Control-amplifier phase margin into the Randles cell | ≥ 55 deg | 71.0 deg | ff_hot | schematic | met |
 | Integrator phase margin, converting and in reset | ≥ 45 deg | 108 deg | ss_cold | schematic | met |
 | vwe amplifier and vdump follower phase margin | ≥ 45 deg | 72.4 and 57.3 deg | ff_hot | schematic | met |
 | Bias start-up after the supply ramp | ≤ 20 us | 0.30 us | ss_cold | schematic | met |
-| Analog power at 3.3 V | ≤ 200 uW | 126 uW | tt | extracted core | met |
+| Analog power at 3.3 V | ≤ 200 uW | 127 uW | tt | extracted core | met |
 | Logic power (kit drivers on dvdd only; the RTL runs in Icarus) | reported | 0.29 uW | tt | extracted core | reported |
 | Logic testbench failures | 0 | 0 | | RTL | met |
-| Range B gain error before trim (stretch) | ±3 % | −6.3 % | ss_cold | extracted core | missed, gates nothing |
-| Largest excursion of `we` from its period mean at ±400 nA (project rows) | ≤ 5 mV | 4.1 mV | ss_cold | extracted core | met |
-| Range B overload, `we` held, cell alone and with +300, −300, +500 nA (project rows) | ≤ 10 mV | 5.7 and 6.7 mV | ff_hot | extracted core | met |
+| Range B gain error before trim (stretch) | ±3 % | −1.83 % | ss_cold | extracted core | met at all corners |
+| Largest excursion of `we` from its period mean at ±400 nA (project rows) | ≤ 5 mV | 3.99 mV | ss_cold | extracted core | met |
+| Range B overload, `we` held, cell alone and with +300, −300, +500 nA (project rows) | ≤ 10 mV | 4.3 and 5.3 mV | ff_hot | extracted core | met |
 | First 64 bits at zero input, range B (project row) | 32 ± 2 ones | 31 | | extracted core | met at all corners |
 | Range A to B to A at 6 nA: count error, faulty periods (project rows) | ≤ 2, 0 | 0.83, 0 | tt | extracted core | met |
-| dvdd 100 us late: no copy gated, copies dumped, `we` held (project rows) | 0, 0, ≤ 10 mV | 0, 0, 0.47 mV | ss_cold | extracted core | met |
+| dvdd 100 us late: no copy gated, copies dumped, `we` held (project rows) | 0, 0, ≤ 10 mV | 0, 0, 0.37 mV | tt | extracted core | met |
 | Double layer at the first `bit_valid` after power-up (project row) | ±1 mV | −0.03 mV | ff_hot | extracted core | met |
-| Comparator threshold against the reset level, mean ±3 sigma (project row) | ±3.75 mV | −2.29 to +2.28 mV | tt | schematic | met |
-| Cell potential against `vredox`, mean ±3 sigma (project row) | ±20 mV | −10.3 to +11.7 mV | tt | schematic | met |
+| Comparator threshold against the reset level, mean ±3 sigma (project row) | ±3.75 mV | −2.35 to +2.31 mV | tt | schematic | met |
+| Cell potential against `vredox`, mean ±3 sigma (project row) | ±20 mV | −12.4 to +12.9 mV | tt | schematic | met |
 | Source against sink copy, mean ±3 sigma (project row) | ±1.5 % | −0.98 to +1.05 % | tt | schematic | met |
-| Source against sink copy through the core, nominal (core row, `signoff run signoff/core.toml` at commit a9e45f7) | ±0.7 % | −0.025 % | ss_cold | extracted core | met |
+| Source against sink copy through the core, nominal (core row, `signoff/core.toml` in the same CI run) | ±0.7 % | −0.024 % | ss_cold | extracted core | met |
 | Copies with `iref` fed by a plain PMOS pair (project row) | ±0.1 % | −0.82 % | ss_cold | schematic | missed, pending |
 | Model agreement, logic slack and routing, INL | | | | | not built yet |
 
-Every other project row in `signoff/channel.toml` is met in that run. The crossings that no corner covers are recorded in `doc/crossings.rst`, every row met there with the mismatch rows at 30 samples (commit 18a5181). A whole `.ci/run` on a clean clone took 30.9 minutes on 8 cores and 197 CPU-minutes; one 256-cycle loop run takes about 11 CPU-minutes at tt on the extracted core. CPU-minutes by bench are in `doc/design_notes.rst`.
+Every other project row in `signoff/channel.toml` is met in that run. The crossings that no corner covers are recorded in `doc/crossings.rst`, every row met there with the mismatch rows at 30 samples (commit 18a5181). That `.ci/run` took 23.6 minutes on 8 cores and 178 CPU-minutes; one 256-cycle loop run took 9.2 CPU-minutes at tt on the extracted core with eight runs sharing the machine, against the 5 asked (pending `loop_run_time`). CPU-minutes by bench are in `doc/design_notes.rst`.
 
 ## Pins
 
