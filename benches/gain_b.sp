@@ -10,9 +10,8 @@ Range B gain from the charge of each forced window
 cdouble_layer we 0 500p
 
 * FEEDBACK CAPACITOR CALIBRATION
-* A known charge into we after the first bit_valid, with the
-* clock stopped, gives the feedback capacitance as drawn and extracted,
-* parasitics included.
+* A known charge into we after the first bit_valid, with the clock stopped,
+* gives the feedback capacitance as drawn and extracted, parasitics included.
 .param cal_delay=18u cal_current=20n cal_width=2u
 ical 0 we pulse 0 {cal_current} {first_valid_time + cal_delay} 1n 1n {cal_width} 1
 .csparam cal_delay={cal_delay} cal_charge={cal_current*(cal_width + 1n)}

@@ -298,9 +298,7 @@ def read_calibration(path):
                 continue
             name, equals, value = line.partition("=")
             try:
-                if not equals:
-                    raise ValueError
-                values[name.strip()] = float(value)
+                values[name.strip()] = float(value if equals else "")
             except ValueError:
                 raise MeasureError(f"{path} has an unreadable line: {line.strip()!r}") from None
     missing = [name for name in CALIBRATION_NAMES if name not in values]

@@ -11,8 +11,8 @@ Zero-input error, range B, forced alternating feedback
 cdouble_layer we 0 500p
 
 * FEEDBACK CAPACITOR CALIBRATION
-* A known charge into we after the leakage interval gives
-* the feedback capacitance as drawn and extracted, parasitics included.
+* A known charge into we after the leakage interval gives the feedback
+* capacitance as drawn and extracted, parasitics included.
 .param cal_delay=130u cal_current=20n cal_width=2u
 ical 0 we pulse 0 {cal_current} {first_valid_time + cal_delay} 1n 1n {cal_width} 1
 .csparam cal_delay={cal_delay} cal_charge={cal_current*(cal_width + 1n)}

@@ -342,11 +342,14 @@ def test_calibration_reads_the_pulse_that_the_deck_wrote(tmp_path):
     "cal_delay_s 0.00013\ncal_charge_c = 4e-14\n",
     "cal_delay_s = 0.00013\ncal_charge_c = -4e-14\n",
 ])
-def test_calibration_fails_when_missing_or_garbled(tmp_path, text):
+def test_calibration_fails_when_a_value_is_missing_or_garbled(tmp_path, text):
     path = tmp_path / "calibration.txt"
     path.write_text(text)
     with pytest.raises(measure.MeasureError):
         measure.read_calibration(str(path))
+
+
+def test_calibration_fails_without_its_file(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.read_calibration(str(tmp_path / "absent.txt"))
 
