@@ -247,6 +247,9 @@ Layout
   15 um from a tap. Tap strips run between the rows of the matched arrays.
 - **Bare vias.** A painted via in Magic is only the cut. The ``via`` helper
   paints both metals round it.
+- **Switch driver wells.** The first drawing of the switch drivers put
+  their PMOS wells too close to the switches' well (nwell.8 in Magic's DRC).
+  The driver row now sits 0.6 um lower.
 
 Reference input
 ---------------
