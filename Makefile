@@ -10,9 +10,18 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 RTL := rtl/conv_ctrl.sv
 
-.PHONY: all rtl logic-bench unit demo signoff test layout layout-png crossings clean
+# LOGIC FLOW
+FLOW_WORK := build/flow
+FLOW_RESULTS := $(FLOW_WORK)/results/sky130hd/conv_ctrl/base
+FLOW_NETLIST := $(FLOW_RESULTS)/6_final.v
+CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+# Flops switch 0.1 ns after the clock, so that the tree's buffer levels
+# cannot race them and the outputs settle before the bench samples at 1 ns.
+GATE_SIM := $(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0.1 $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v
 
-all: rtl
+.PHONY: all rtl gate flow logic-bench logic-flow unit demo signoff test layout layout-png crossings clean
+
+all: rtl gate
 
 rtl: build/conv_ctrl_cosim.vvp build/conv_ctrl_tb.vvp
 
@@ -26,6 +35,39 @@ build/conv_ctrl_tb.vvp: $(RTL) tb/conv_ctrl_tb.sv
 
 logic-bench: build/conv_ctrl_tb.vvp
 	$(VVP) -n $<
+
+flow: $(FLOW_NETLIST)
+
+# The whole flow runs again from synthesis on any change, about a minute.
+$(FLOW_NETLIST): $(RTL) flow/config.mk flow/conv_ctrl.sdc
+	rm -rf $(FLOW_WORK)
+	mkdir -p $(FLOW_WORK)
+	TMPDIR=/tmp $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/$(FLOW_WORK) \
+	  > $(FLOW_WORK)/flow.log 2>&1 || { tail -20 $(FLOW_WORK)/flow.log; exit 1; }
+
+gate: build/conv_ctrl_gate_tb.vvp build/conv_ctrl_gate_cosim.vvp build/channel_gate.sp build/channel_gate_setup.inc
+
+build/conv_ctrl_gate_tb.vvp: $(FLOW_NETLIST) tb/conv_ctrl_tb.sv
+	$(GATE_SIM) -o $@ $^
+
+build/conv_ctrl_gate_cosim.vvp: $(FLOW_NETLIST) rtl/conv_ctrl_cosim.sv
+	$(GATE_SIM) -DACTIVITY_VCD -o $@ $^
+
+# The power bench runs the channel with the routed netlist in place of the
+# RTL. Its copies of the channel and of the bench setup differ in the logic's
+# model card alone.
+build/channel_gate.sp: circuits/channel.sp
+	mkdir -p build
+	sed -e 's/conv_ctrl_rtl/conv_ctrl_gate/' -e 's|build/conv_ctrl_cosim.vvp|build/conv_ctrl_gate_cosim.vvp|' $< > $@
+	grep -q 'conv_ctrl_gate d_cosim .*build/conv_ctrl_gate_cosim.vvp' $@
+
+build/channel_gate_setup.inc: benches/channel_setup.inc
+	mkdir -p build
+	sed 's|circuits/channel.sp|build/channel_gate.sp|' $< > $@
+	grep -q 'build/channel_gate.sp' $@
+
+logic-flow: $(FLOW_NETLIST) build/conv_ctrl_gate_tb.vvp
+	$(PYTHON) flow/figures.py $(FLOW_WORK) build/conv_ctrl_gate_tb.vvp
 
 layout:
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
@@ -61,10 +103,10 @@ unit:
 demo: rtl
 	$(SIGNOFF) sim signoff/channel.toml loop_pos250 --corner tt
 
-signoff: rtl layout
+signoff: rtl gate layout
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
-test: rtl unit signoff
+test: rtl gate unit signoff
 	@echo "Pending rows (signoff/pending):"
 	@cat signoff/pending
 

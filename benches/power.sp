@@ -1,6 +1,8 @@
 Channel power while converting, range A, +250 nA
 .param range_level=0 alt_level=0 clock_pulses=20000
-.include $ROOT/benches/channel_setup.inc
+* The logic here is the routed netlist on the kit's cell models, which writes
+* its activity to conv_ctrl.vcd in the run's folder for the post-script.
+.include $ROOT/build/channel_gate_setup.inc
 
 * RANDLES CELL
 rsolution ce cell_mid 5k
@@ -20,10 +22,11 @@ meas tran vdda_current avg i(vvdda) from=$&average_from to=$&power_stop
 meas tran dvdd_current avg i(vdvdd) from=$&average_from to=$&power_stop
 let converting = first_valid lt average_from
 let analog_uw = -vdda_current*vdda_level*1e6
-let logic_uw = -dvdd_current*dvdd_level*1e6
+let dvdd_uw = -dvdd_current*dvdd_level*1e6
 echo "converting = $&converting"
 echo "analog_uw = $&analog_uw"
-echo "logic_uw = $&logic_uw"
-echo "note: logic_uw is the kit drivers on dvdd; the RTL runs in Icarus and draws nothing here"
+echo "dvdd_uw = $&dvdd_uw"
+echo "note: dvdd_uw is the kit drivers at the logic boundary; the netlist in Icarus draws nothing here"
+echo "$&average_from $&power_stop" > power_window.txt
 .endc
 .end

@@ -28,4 +28,13 @@ module conv_ctrl_cosim (
       .overload (control_out[0])
   );
 
+`ifdef ACTIVITY_VCD
+  // Every net of the gate netlist, in the run's own folder, for the power
+  // report. Only the power bench's build defines it.
+  initial begin
+    $dumpfile("conv_ctrl.vcd");
+    $dumpvars(2, control);
+  end
+`endif
+
 endmodule

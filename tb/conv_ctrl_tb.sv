@@ -5,6 +5,8 @@ module conv_ctrl_tb;
 
   localparam real PERIOD_NS = 31.25;
   localparam real IREF_NA = 600.0;
+  localparam int OVERLOAD_RUN_A = 32;
+  localparam int OVERLOAD_RUN_B = 12;
 
   logic clk = 1'b0, rst_n = 1'b0, range_b = 1'b0, alt_test = 1'b0, comp = 1'b0;
   logic gate_src, gate_snk, strobe, int_rst, bit_out, bit_valid, overload;
@@ -65,7 +67,10 @@ module conv_ctrl_tb;
       if (window_open && gate_width != (window_range_b ? 1 : 32))
         fail($sformatf("gate open for %0d clocks in range %s", gate_width, window_range_b ? "B" : "A"));
       window_open = 1'b1;
-      window_range_b = dut.range_mode;
+      // The bench reads no name inside the DUT, so that the gate netlist runs
+      // it too. A range change always holds the integrator, which closes the
+      // window before the new range gates.
+      window_range_b = range_b;
       gate_width = 0;
     end else if (int_rst) window_open = 1'b0;
     gate_width += (gate_src || gate_snk);
@@ -120,11 +125,13 @@ module conv_ctrl_tb;
       fail($sformatf("%s: %0.3f nA converted as %0.3f nA", name, current_na, estimate));
   endtask
 
+  // A hold period ends in its strobe clock (count 31). Sampling at falling
+  // edges only keeps clear of the gate netlist's clock-to-output delays.
   task automatic count_hold(output int periods);
     periods = 0;
-    while (!int_rst) @(negedge clk);
+    do @(negedge clk); while (!int_rst);
     while (int_rst) begin
-      if (dut.count == 5'd31) periods++;
+      if (strobe) periods++;
       @(negedge clk);
     end
   endtask
@@ -175,7 +182,7 @@ module conv_ctrl_tb;
 
     // overload in range B above full scale, one bit short of the run
     input_na = 40.0;
-    check_overload_run(dut.OVERLOAD_RUN_B - 1, "range B");
+    check_overload_run(OVERLOAD_RUN_B - 1, "range B");
     if (!int_rst) begin
       @(posedge clk);
       #1 if (!int_rst) fail("overload without integrator reset");
@@ -197,13 +204,14 @@ module conv_ctrl_tb;
     #200 rst_n = 1'b1;
     input_na = 700.0;
     count_hold(periods);
-    check_overload_run(dut.OVERLOAD_RUN_A - 1, "range A");
+    check_overload_run(OVERLOAD_RUN_A - 1, "range A");
     count_hold(periods);
     input_na = 100.0;
 
     // reset clears overload and restarts the hold
     @(negedge clk) rst_n = 1'b0;
-    #3 if (overload || !int_rst || gate_src || gate_snk || bit_valid) fail("outputs not in reset state");
+    #3 if ({gate_src, gate_snk, strobe, int_rst, bit_out, bit_valid, overload} !== 7'b0001000)
+      fail($sformatf("outputs %b not in reset state", {gate_src, gate_snk, strobe, int_rst, bit_out, bit_valid, overload}));
     range_b = 1'b1;
     input_na = -10.0;
     #200 rst_n = 1'b1;

@@ -49,7 +49,6 @@ The figures come from the clean-clone CI run (`.ci/run`) of commit 6b65c35, at t
 | vwe amplifier and vdump follower phase margin | ≥ 45 deg | 72.4 and 57.3 deg | ff_hot | schematic | met |
 | Bias start-up after the supply ramp | ≤ 20 us | 0.30 us | ss_cold | schematic | met |
 | Analog power at 3.3 V | ≤ 200 uW | 127 uW | tt | extracted core | met |
-| Logic power (kit drivers on dvdd only; the RTL runs in Icarus) | reported | 0.29 uW | tt | extracted core | reported |
 | Logic testbench failures | 0 | 0 | | RTL | met |
 | Range B gain error before trim (stretch) | ±3 % | −1.83 % | ss_cold | extracted core | met at all corners |
 | Largest excursion of `we` from its period mean at ±400 nA (project rows) | ≤ 5 mV | 3.99 mV | ss_cold | extracted core | met |
@@ -63,9 +62,19 @@ The figures come from the clean-clone CI run (`.ci/run`) of commit 6b65c35, at t
 | Source against sink copy, mean ±3 sigma (project row) | ±1.5 % | −0.98 to +1.05 % | tt | schematic | met |
 | Source against sink copy through the core, nominal (core row, `signoff/core.toml` in the same CI run) | ±0.7 % | −0.024 % | ss_cold | extracted core | met |
 | Copies with `iref` fed by a plain PMOS pair (project row) | ±0.1 % | −0.82 % | ss_cold | schematic | missed, pending |
-| Model agreement, logic slack and routing, INL | | | | | not built yet |
+| Model agreement, INL | | | | | not built yet |
 
 Every other project row in `signoff/channel.toml` is met in that run. The crossings that no corner covers are recorded in `doc/crossings.rst`, every row met there with the mismatch rows at 30 samples (commit 18a5181). That `.ci/run` took 23.6 minutes on 8 cores and 178 CPU-minutes; one 256-cycle loop run took 9.2 CPU-minutes at tt on the extracted core with eight runs sharing the machine, against the 5 asked (pending `loop_run_time`). CPU-minutes by bench are in `doc/design_notes.rst`.
+
+The logic flow came after that run. Its rows below are from `signoff sim` runs of the benches `logic_flow` and `power` at tt, not from CI.
+
+| Row | Limit | Result | Netlist | Status |
+|---|---|---|---|---|
+| Setup slack, recovery included, worst of the slow and fast corners with a 5 % derate | ≥ 0 | 10.08 ns | routed | met |
+| Hold slack, removal included, the same corners and derate | ≥ 0 | 0.16 ns | routed | met |
+| Routing DRC, slew, capacitance, fanout and antenna violations | 0 | 0 | routed | met |
+| Logic testbench failures on the routed netlist (project row) | 0 | 0 | routed, kit cell models | met |
+| Logic power, OpenSTA on the power run's activity, plus the kit drivers on dvdd | reported | 71.6 + 0.29 uW | routed, extracted core | reported |
 
 ## Pins
 
@@ -82,12 +91,19 @@ Every other project row in `signoff/channel.toml` is met in that run. The crossi
 
 The core (integrator, comparator, gated reference and level shifters) is drawn by `layout/core.tcl` from the kit's device generators, one block a file in `layout/`. `make layout` writes it under `build/layout/`, and `make layout-png` renders `doc/core_layout.png`. The core is 480 by 115 um. The copy stacks are common-centroid arrays with dummies inside one guard ring each, and the input pairs of the integrator and comparator are interdigitated or crossed with dummies. `signoff/core.toml` judges DRC, LVS and extraction of every drawn cell, with one row on the extracted core, and every channel bench in `signoff/channel.toml` simulates the extracted core.
 
+## Logic flow
+
+The conversion control goes through the OpenROAD flow scripts as installed at `$FLOW_HOME` (platform sky130hd), configured by `flow/config.mk` and constrained by `flow/conv_ctrl.sdc`. `make flow` runs it from synthesis to the routed layout under `build/flow/`, on two cores in about a minute. The flow repairs and reports at two Liberty corners, ss at 1.60 V and ff at 1.95 V, both at -40 C. At 1.60 V the ss cells are slower cold than hot, so these two bound dvdd's 1.62 to 1.95 V and the channel's 0 to 70 C. The constraints add a 5 % derate on both sides, and the reset synchroniser's output is timed with recovery and removal at every register it clears. `rst_n`, `range_b` and `alt_test` are false paths, since each enters through its own two-register synchroniser.
+
+The bench `logic_flow` reads the slacks and violation counts from the flow's reports (`flow/figures.py`) and runs the self-checking testbench on the routed netlist with the kit's cell models. The power bench runs the channel with the routed netlist in Icarus in place of the RTL, through copies of the channel and of its bench setup that `make gate` writes under `build/` and that differ in the logic's model card alone. That netlist dumps the activity of every cell pin to `conv_ctrl.vcd` in the run's folder, and `benches/power_post.py` cuts it to the averaging window and has OpenSTA report the netlist's power at the tt Liberty with the routed parasitics. The other channel benches keep the RTL and write no VCD.
+
 ## Use
 
-The project needs the `signoff` command, which is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off. It also needs ngspice with XSPICE d_cosim, Icarus Verilog, Magic with the kit's rules, GNU make and Python 3 with pytest, NumPy and SciPy, which `.ci/run` installs or checks.
+The project needs the `signoff` command, which is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off. It also needs ngspice with XSPICE d_cosim, Icarus Verilog, Magic with the kit's rules, Yosys, OpenROAD and OpenSTA with the OpenROAD flow scripts at `$FLOW_HOME`, GNU make and Python 3 with pytest, NumPy and SciPy, which `.ci/run` installs or checks.
 
 - `make demo` runs the channel at +250 nA in range A at the typical corner and prints the bitstream current and its error.
 - `make crossings` runs each block's shortest bench at four crossings of process, supply, temperature and passives that no signed-off corner covers, outside CI, and rewrites `doc/crossings.rst`.
-- `make test` runs what CI runs: it builds the logic, runs the unit tests of the measurement code, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
+- `make flow` runs the conversion control through the OpenROAD flow, and `make logic-flow` prints its slacks, violations and the routed netlist's testbench failures.
+- `make test` runs what CI runs: it builds the logic and its routed netlist, runs the unit tests of the measurement code, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
 
 Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending` with their reasons.
