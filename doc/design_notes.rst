@@ -324,6 +324,41 @@ Conversion control
   1 us after vdda, so the operating point is taken in the level shifters'
   power-up state, which holds the reset.
 
+Logic flow
+----------
+
+Figures from ``signoff sim`` runs of ``logic_flow`` and ``power`` at tt on
+commit a3f49c0.
+
+- **Testbench names inside the RTL.** The self-checking bench read
+  ``dut.range_mode``, ``dut.count`` and the run-length parameters, which the
+  routed netlist does not have. It now takes a window's range from the driven
+  ``range_b``, counts hold periods by the strobe at falling clock edges, and
+  holds the run lengths as its own constants. Its reset check now requires all
+  seven outputs to be exactly their reset values, where it checked five.
+- **Too many hold buffers.** The first routed netlist carried 42 hold
+  buffers, from a 0 ns minimum input delay on ``comp``, 0.25 ns of hold
+  uncertainty and a 0.2 ns margin. ``comp`` changes only after a strobe, so
+  its minimum delay is now 1 ns, with 0.05 ns of hold uncertainty and a
+  0.1 ns margin; four buffers remain and the hold slack is 0.16 ns.
+- **Slow corner.** ss at 1.60 V is slower at -40 C than at 100 C (setup slack
+  9.96 against 10.41 ns), so both timing corners are taken at -40 C.
+- **Clock tree power.** The flow's default tree, five clkbuf_16 for 34
+  registers, put its own power estimate a third higher. The tree is built from
+  clkbuf_2 and clkbuf_4.
+- **Activity of a few pins.** OpenSTA matches VCD variables to cell pins, so a
+  VCD of the wrapper's ports annotated only 12 pins. The power bench's
+  wrapper dumps one level deeper, which annotates all 558, and the post-script
+  fails if any pin is left without activity.
+- **One logic model card.** ngspice keeps the first definition of a
+  subcircuit, so the power bench could not swap the logic's card inside
+  ``channel``. ``make gate`` writes copies of ``circuits/channel.sp`` and of
+  the bench setup that differ in that card alone, and checks the substitution.
+  The routed netlist's seven outputs follow the RTL's sequence 0.1 to 0.2 ns
+  later. Logic power is 71.9 uW: 46.4 uW in the registers, 22.1 uW in the
+  clock tree, 3.2 uW in the gates and 0.29 uW in the boundary drivers, most of
+  it the clock pins of 34 registers at 32 MHz.
+
 Overload
 --------
 

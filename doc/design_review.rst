@@ -94,7 +94,9 @@ table.
      - ``rst_n`` was released asynchronously.
      - minor
      - Asynchronous assert, synchronous release.
-     - ``logic_bench``; recovery and removal slack once the flow is built
+     - ``logic_bench``; recovery and removal of the synchronised reset in
+       ``logic_flow`` (28.9 and 0.42 ns of slack, ``signoff sim`` at commit
+       a3f49c0)
    * - R13
      - The CPU table did not add up.
      - minor
