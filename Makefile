@@ -19,7 +19,7 @@ CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 # cannot race them and the outputs settle before the bench samples at 1 ns.
 GATE_SIM := $(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0.1 $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v
 
-.PHONY: all rtl gate flow logic-bench logic-flow unit demo signoff test layout layout-png crossings clean
+.PHONY: all rtl gate flow logic-bench logic-flow unit demo signoff test layout layout-png crossings model-records plots characteristics clean
 
 all: rtl gate
 
@@ -96,6 +96,30 @@ crossings: rtl
 	  echo $$? > build/crossings/$$corner-mismatch.status; \
 	done
 	$(PYTHON) crossings/record.py $(foreach corner,$(CROSSING_CORNERS),build/crossings/$(corner).log build/crossings/$(corner)-mismatch.log) > doc/crossings.rst
+
+# MODEL RECORDS AND DATASHEET
+# Outside CI. The model takes its parameters from a block run of its bench at
+# tt, which prints no agreement figures, so signoff sim's status is not read;
+# the parameters file must be there. plots needs matplotlib, and
+# characteristics reads the values that the last `make test` left.
+RECORDS := build/records
+PLOTS := build/plots
+COMMIT = $(shell git describe --always --dirty)
+
+model-records: rtl layout
+	rm -rf $(RECORDS) && mkdir -p $(RECORDS)
+	-$(SIGNOFF) sim signoff/channel.toml model --corner tt --at loops=0 --out $(RECORDS)/blocks > $(RECORDS)/blocks.log 2>&1
+	$(PYTHON) model/records.py $(RECORDS)/blocks/spec/model/tt_loops_0.0/parameters.txt \
+	  --source "a block run at tt on the extracted core (signoff sim, commit $(COMMIT))" --tables $(RECORDS) > doc/model_records.rst
+
+plots: model-records layout-png
+	mkdir -p $(PLOTS)
+	$(SIGNOFF) sim signoff/channel.toml loop_pos250 --corner tt --out $(PLOTS)/loop_pos250 > $(PLOTS)/loop_pos250.log 2>&1
+	$(PYTHON) doc/plots.py --loop $(PLOTS)/loop_pos250/spec/loop_pos250/tt/loop.txt \
+	  --loop-source "extracted core, tt, commit $(COMMIT)" --tables $(RECORDS) --model-source "tt, commit $(COMMIT)"
+
+characteristics:
+	$(PYTHON) doc/characteristics.py build/signoff/channel/spec/values.csv --commit $(COMMIT) > doc/characteristics.rst
 
 unit:
 	$(PYTHON) -m pytest -q tests

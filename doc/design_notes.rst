@@ -324,6 +324,41 @@ Conversion control
   1 us after vdda, so the operating point is taken in the level shifters'
   power-up state, which holds the reset.
 
+Errors-and-noise model
+----------------------
+
+The model (``model/loop.py``) is a linear state per segment of a loop
+period: the steering filter, the feedback capacitor, the double layer behind
+the 5 kohm, and the integrator amplifier with two poles. Each segment is
+advanced by a precomputed matrix exponential, and the comparator decides
+on int_out - we against the reset level plus its threshold. Its bench runs
+six short block decks on the extracted core (``model/decks``), then the
+transistor channel at +-400 nA. Figures below are from ``signoff sim`` of
+``model`` at tt.
+
+- **Amplifier fit.** The first cut fitted the integrator amplifier's gain,
+  taken as -v(out)/v(we), with two poles from 1 Hz to 2 MHz and missed it by
+  0.35 nepers. Above about 3 MHz out follows we through the feedback
+  capacitor, so the ratio flattens at -1 and no pole model reaches it. The
+  fit stops at 500 kHz, four times the loop's crossover, and then holds
+  within 0.03 nepers (103.5 dB, 37.7 Hz, 1.0 MHz at tt).
+- **Noise fit.** The amplifiers' input-referred noise rises as f above
+  about 20 Hz (their voltage noise across the 500 pF), and between 1 Hz and
+  1 kHz a 1/f, white and f-squared fit missed by 0.57 nepers near the corner.
+  The fit now stops at 500 Hz, the decimator's band at 1 kS/s, within 0.5
+  nepers.
+- **A short noise record.** A test drew 64 periods of noise and found none:
+  the sequences hold only their band, below 5 kHz, and 64 us has no bin
+  there. The test draws 4 ms.
+- **Agreement.** At tt the model and the transistors both count 214 ones at
+  +400 nA and 42 at -400 nA over the same 256 cycles, with the bit sequences
+  differing only in swapped neighbours (46 and 52 bits). The slow real pole
+  is 3.7 us. The block runs take 0.8 CPU-minutes and the two loop runs 16.7.
+- **Range B gain.** The model reads range B 0.65 % high, a window's charge
+  0.65 % short of 600 nA times one clock. ``gain_b`` reads -1.53 % at tt, of
+  which about 0.8 % is its reading of the filter charge (see the bench
+  notes), which leaves about 0.7 % on the transistors.
+
 Logic flow
 ----------
 
