@@ -221,7 +221,11 @@ Review of the first cut
        matches and the extracted core carries the fault.
      - fault ``sink_stack_segment`` on the extracted core's
        ``core_copy_match``; the layout fault ``cascode_width_layout`` on the
-       core's LVS
+       core's LVS; the model fault ``reference_stack_segment``, which drops
+       a segment of the reference diode in both views and scales both copies
+       to 441 nA, on ``model_error_pos400``, the model's own error from its
+       block runs (+24 %FS against +-2.5 %FS, ``signoff sim`` of the patched
+       copy at tt)
    * - R23
      - Overload after 64 equal bits lets the integrator saturate in range B
        and the electrode go for about 33 us.

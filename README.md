@@ -97,13 +97,22 @@ The conversion control goes through the OpenROAD flow scripts as installed at `$
 
 The bench `logic_flow` reads the slacks and violation counts from the flow's reports (`flow/figures.py`) and runs the self-checking testbench on the routed netlist with the kit's cell models. The power bench runs the channel with the routed netlist in Icarus in place of the RTL, through copies of the channel and of its bench setup that `make gate` writes under `build/` and that differ in the logic's model card alone. That netlist dumps the activity of every cell pin to `conv_ctrl.vcd` in the run's folder, and `benches/power_post.py` cuts it to the averaging window and has OpenSTA report the netlist's power at the tt Liberty with the routed parasitics. The other channel benches keep the RTL and write no VCD.
 
+## Errors-and-noise model
+
+`model/loop.py` carries the first-order loop segment by segment: the steering filter, the feedback capacitor, the double layer behind the 5 kohm, and the integrator amplifier with its two poles, advanced by precomputed matrix exponentials. It adds the source and sink copies against the reference, each window's edge error and the charge injected at each gate edge, the leakage at `we`, the comparator threshold against the integrator's reset level, and the amplifiers' and copies' noise as seeded sequences fitted to `.noise`. A sinc-squared decimator gives 1 kS/s samples.
+
+The bench `model` (`model/bench.py`) runs six short block decks on the extracted core (`model/decks/`) at the corner it is run at, then the model and the transistor channel for 256 cycles at +400 and -400 nA from a reset integrator, and prints the count difference, the model's range A INL over ±500 nA and every parameter with the block run that made it. With `loops = 0` it skips the two transistor runs; the rows `model_error_pos400` and `model_error_neg400` hold the model's own error at ±400 nA from the block runs alone, which a slip that scales both copies alike would move while the agreement rows stay met. `make model-records` writes the long records (linearity of both ranges, range B noise after the decimator) into `doc/model_records.rst`.
+
+The datasheet is `doc/datasheet.rst`. `make plots` draws its curves (`doc/plots.py`, with matplotlib) and `make characteristics` writes its table (`doc/characteristics.py`) from the values that the last `signoff run` left.
+
 ## Use
 
-The project needs the `signoff` command, which is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off. It also needs ngspice with XSPICE d_cosim, Icarus Verilog, Magic with the kit's rules, Yosys, OpenROAD and OpenSTA with the OpenROAD flow scripts at `$FLOW_HOME`, GNU make and Python 3 with pytest, NumPy and SciPy, which `.ci/run` installs or checks.
+The project needs the `signoff` command, which is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off. It also needs ngspice with XSPICE d_cosim, Icarus Verilog, Magic with the kit's rules, Yosys, OpenROAD and OpenSTA with the OpenROAD flow scripts at `$FLOW_HOME`, GNU make and Python 3 with pytest, NumPy and SciPy, which `.ci/run` installs or checks. `make plots` also needs matplotlib, which CI does not use.
 
 - `make demo` runs the channel at +250 nA in range A at the typical corner and prints the bitstream current and its error.
 - `make crossings` runs each block's shortest bench at four crossings of process, supply, temperature and passives that no signed-off corner covers, outside CI, and rewrites `doc/crossings.rst`.
 - `make flow` runs the conversion control through the OpenROAD flow, and `make logic-flow` prints its slacks, violations and the routed netlist's testbench failures.
+- `make model-records`, `make plots` and `make characteristics` rebuild the model's records and the datasheet's curves and table, outside CI.
 - `make test` runs what CI runs: it builds the logic and its routed netlist, runs the unit tests of the measurement code, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
 
 Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending` with their reasons.
