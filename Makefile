@@ -98,28 +98,28 @@ crossings: rtl
 	$(PYTHON) crossings/record.py $(foreach corner,$(CROSSING_CORNERS),build/crossings/$(corner).log build/crossings/$(corner)-mismatch.log) > doc/crossings.rst
 
 # MODEL RECORDS AND DATASHEET
-# Outside CI. The model takes its parameters from a block run of its bench at
-# tt, which prints no agreement figures, so signoff sim's status is not read;
-# the parameters file must be there. plots needs matplotlib, and
-# characteristics reads the values that the last `make test` left.
+# Outside CI. They read what the last `make test` left under SPEC_RUNS: the
+# model bench's block run at tt with loops = 0, the +250 nA loop at tt and the
+# table of values, so the records, curves and characteristics all come from
+# one run, which RUN names (by default the commit that `make signoff` wrote
+# down). plots needs matplotlib.
+SPEC_RUNS ?= build/signoff/channel/spec
+RUN ?= the signoff run of commit $(shell cat build/signoff_commit.txt 2>/dev/null || echo unknown)
 RECORDS := build/records
-PLOTS := build/plots
-COMMIT = $(shell git describe --always --dirty)
 
-model-records: rtl layout
+model-records:
 	rm -rf $(RECORDS) && mkdir -p $(RECORDS)
-	-$(SIGNOFF) sim signoff/channel.toml model --corner tt --at loops=0 --out $(RECORDS)/blocks > $(RECORDS)/blocks.log 2>&1
-	$(PYTHON) model/records.py $(RECORDS)/blocks/spec/model/tt_loops_0.0/parameters.txt \
-	  --source "a block run at tt on the extracted core (signoff sim, commit $(COMMIT))" --tables $(RECORDS) > doc/model_records.rst
+	$(PYTHON) model/records.py $(SPEC_RUNS)/model/tt_loops_0/parameters.txt \
+	  --source "the model bench's block run at tt on the extracted core in $(RUN)" --tables $(RECORDS) > $(RECORDS)/model_records.rst
+	mv $(RECORDS)/model_records.rst doc/model_records.rst
 
 plots: model-records layout-png
-	mkdir -p $(PLOTS)
-	$(SIGNOFF) sim signoff/channel.toml loop_pos250 --corner tt --out $(PLOTS)/loop_pos250 > $(PLOTS)/loop_pos250.log 2>&1
-	$(PYTHON) doc/plots.py --loop $(PLOTS)/loop_pos250/spec/loop_pos250/tt/loop.txt \
-	  --loop-source "extracted core, tt, commit $(COMMIT)" --tables $(RECORDS) --model-source "tt, commit $(COMMIT)"
+	$(PYTHON) doc/plots.py --loop $(SPEC_RUNS)/loop_pos250/tt/loop.txt \
+	  --loop-source "extracted core, tt, $(RUN)" --tables $(RECORDS) --model-source "tt, $(RUN)"
 
 characteristics:
-	$(PYTHON) doc/characteristics.py build/signoff/channel/spec/values.csv --commit $(COMMIT) > doc/characteristics.rst
+	$(PYTHON) doc/characteristics.py $(SPEC_RUNS)/values.csv --run "$(RUN)" > $(RECORDS)/characteristics.rst
+	mv $(RECORDS)/characteristics.rst doc/characteristics.rst
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -128,6 +128,7 @@ demo: rtl
 	$(SIGNOFF) sim signoff/channel.toml loop_pos250 --corner tt
 
 signoff: rtl gate layout
+	git describe --always --dirty > build/signoff_commit.txt 2>/dev/null || echo unknown > build/signoff_commit.txt
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 test: rtl gate unit signoff

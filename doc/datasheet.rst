@@ -157,7 +157,9 @@ Typical curves
 .. figure:: loop_pos250.png
 
    Integrator output, ``we`` and the bitstream at +250 nA in range A, from
-   the first counted period, on the extracted core at tt (``make plots``).
+   the first counted period, on the extracted core at tt, from the
+   ``loop_pos250`` run of the clean-clone CI run of commit 01de0e6
+   (``make plots``).
 
 The integrator output ramps down while the source copy is steered in and up
 while the input current alone flows, and ``we`` moves by a few millivolts at
@@ -166,16 +168,19 @@ each polarity change.
 .. figure:: transfer_a.png
 
    Range A transfer and its deviation from the line through the end points
-   at +-580 nA, from the model with its parameters from block runs at tt.
+   at +-580 nA, from the model with its parameters from the block runs at
+   tt of the same CI run.
    Each point is the mean of the 1 kS/s decimator output over 16 ms.
 
 .. figure:: noise_b.png
 
    Range B at zero input after the sinc-squared decimator, from the model
    with its seeded noise sequences, which are fitted to the ``.noise``
-   estimate of the amplifiers and copies. The shaded band is 1 to 100 Hz.
+   estimate of the amplifiers and copies, parameters from the same CI run.
+   The shaded band is 1 to 100 Hz.
 
-The model's records, with their figures, are in ``doc/model_records.rst``.
+The model's records, with their figures and failures, are in *Model records*
+(``make model-records``).
 The model agrees with the transistors on the 256-cycle count at +-400 nA
 (rows ``model_agreement_pos400`` and ``model_agreement_neg400``).
 

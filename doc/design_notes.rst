@@ -354,6 +354,13 @@ transistor channel at +-400 nA. Figures below are from ``signoff sim`` of
   +400 nA and 42 at -400 nA over the same 256 cycles, with the bit sequences
   differing only in swapped neighbours (46 and 52 bits). The slow real pole
   is 3.7 us. The block runs take 0.8 CPU-minutes and the two loop runs 16.7.
+- **Agreement in CI.** In the clean-clone CI run of commit 01de0e6 the model
+  counts 214 and 42 ones at every corner; the transistors count the same at
+  tt and ss_cold, and 213 and 43 at ff_hot, so the count differs by +1 and
+  -1 there, within the 2 allowed. The model's INL over +-500 nA is 0.0059,
+  0.0019 and 0.0056 %FS at tt, ss_cold and ff_hot. With eight other runs on
+  the machine a corner's block runs took 1.1 CPU-minutes and its two loop
+  runs, side by side, 19.5.
 - **Range B gain.** The model reads range B 0.65 % high, a window's charge
   0.65 % short of 600 nA times one clock. ``gain_b`` reads -1.53 % at tt, of
   which about 0.8 % is its reading of the filter charge (see the bench
@@ -413,13 +420,18 @@ Overload
 Benches
 -------
 
-- **CPU time by bench.** From the clean-clone CI run of commit 6b65c35 on
+- **CPU time by bench.** From the clean-clone CI run of commit 01de0e6 on
   8 cores, each run's time from its deck to its log, channel benches on the
-  extracted core, with eight runs sharing the machine. That ``.ci/run`` took
-  23.6 minutes and 178 CPU-minutes (user and system time of the whole run),
-  against 39.9 minutes and 255 CPU-minutes for commit 9aef8b1 before the
-  5 ns clock edges. The simulations account for 176 CPU-minutes and the
-  loop runs alone for 64.
+  extracted core, with eight runs sharing the machine; the model bench
+  counts its own ngspice jobs. That ``.ci/run`` took 36.0 minutes and
+  260 CPU-minutes (user and system time of the whole run), over the 30 and
+  200 that CI is held to (pending ``ci_time``), against 23.6 minutes and
+  178 CPU-minutes for commit 6b65c35 before the model and the logic flow.
+  The model bench's six transistor loops account for 59 of the difference:
+  its agreement rows hold at every corner, and signoff gives each bench its
+  own folder, so the loops of ``loop_pos400`` and ``loop_neg400`` cannot
+  serve it. The channel's two faults and the core's configuration with its two
+  faults took about two minutes of the wall time.
 
   .. list-table::
      :header-rows: 1
@@ -427,45 +439,51 @@ Benches
      * - Bench
        - Runs
        - CPU-minutes
+     * - ``model``
+       - 3 with loops, 1 without
+       - 62.6 (its own count: 1.1 of block runs and 19.5 of two loop runs side by side, at each corner)
      * - ``loop_pos400``, ``loop_neg400``
        - 3 each
-       - 27.2, 27.2
+       - 26.5, 26.2
      * - ``overload_b_source``
        - 6
-       - 18.2
+       - 22.8
      * - ``zero_b``
        - 3
-       - 16.6
-     * - ``startup_cell``
-       - 6
-       - 14.4
+       - 21.1
      * - ``gain_b``
        - 3
-       - 13.1
-     * - ``start_b``
-       - 3
-       - 10.5
-     * - ``range_aba``
-       - 1
-       - 10.2
+       - 20.1
+     * - ``startup_cell``
+       - 6
+       - 18.2
      * - ``overload_b``
        - 3
-       - 9.6
+       - 15.6
+     * - ``range_aba``
+       - 1
+       - 14.8
+     * - ``start_b``
+       - 3
+       - 11.4
      * - ``comp_threshold``
        - 30
-       - 9.5
+       - 10.8
      * - ``loop_pos250``
        - 1
-       - 9.2
+       - 9.5
      * - ``dvdd_late``
        - 3
-       - 5.1
+       - 5.9
      * - ``power``
        - 1
-       - 2.9
+       - 4.1
+     * - ``logic_flow``, ``logic_bench``
+       - 1 each
+       - under 0.1 each; the flow itself runs in ``make gate`` before signoff, and ``make rtl gate layout`` took 1.7 CPU-minutes in all (a run on commit 01de0e6)
      * - the other block benches, together
        - 135
-       - 2.3
+       - 2.7
 
 - **Range B gain on the extracted core.** ``gain_b`` read each window's
   charge 5.0 to 6.3 % below 600 nA times one clock on the extracted core, and

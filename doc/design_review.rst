@@ -101,8 +101,8 @@ table.
      - The CPU table did not add up.
      - minor
      - Table corrected. The loop runs proved longer than planned (see the
-       design notes).
-     - CI time of each landing
+       design notes), and CI is over its time (pending ``ci_time``).
+     - CI time of each landing; CPU-minutes per bench in the design notes
    * - R14
      - The control-amplifier offset figure used the wrong mismatch
        parameter.
@@ -203,7 +203,9 @@ Review of the first cut
        clock edges instead of 1 ns it takes 7.9 (``loop_pos250`` at tt,
        same count and kick), still over the 5 asked. The one 400 us run
        now starts first in CI instead of trailing it. The clean-clone CI
-       of commit 6b65c35 took 23.6 minutes and 178 CPU-minutes.
+       of commit 6b65c35 took 23.6 minutes and 178 CPU-minutes; with the
+       model bench's six transistor loops, that of commit 01de0e6 took
+       36.0 minutes and 260, over the 30 and 200 (pending ``ci_time``).
      - CPU-minutes per bench in the design notes; ``signoff/pending``
    * - R21
      - The ``iref`` pin sits at 2.4 to 2.6 V.

@@ -50,7 +50,7 @@ def loop_waveforms(loop_txt, source, path, periods=24):
     bottom.set_ylabel("bit_out")
     bottom.set_yticks([0, 1])
     bottom.set_xlabel("time from the first bit_valid (us)")
-    top.set_title(f"+250 nA, range A, {source}", fontsize=10)
+    top.set_title(f"+250 nA, range A\n{source}", fontsize=10)
     for axis in (top, middle, bottom):
         axis.grid(alpha=0.3)
     save(figure, path)
@@ -72,7 +72,7 @@ def transfer(tables, source, path):
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8), gridspec_kw={"height_ratios": [3, 2]})
     top.plot(inputs, readings, marker=".", lw=0.8)
     top.set_ylabel("reading (nA)")
-    top.set_title(f"Range A transfer, model, {source}", fontsize=10)
+    top.set_title(f"Range A transfer, model\n{source}", fontsize=10)
     bottom.plot(inputs, deviation, marker=".", lw=0.8, color="tab:red")
     bottom.axvspan(-600, -500, color="0.9")
     bottom.axvspan(500, 600, color="0.9")
@@ -93,7 +93,7 @@ def noise(tables, source, path):
     axis.axvspan(1, 100, color="0.92")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("noise (pA/sqrt(Hz))")
-    axis.set_title(f"Range B at zero input, 1 kS/s samples, model, {source}", fontsize=10)
+    axis.set_title(f"Range B at zero input, 1 kS/s samples, model\n{source}", fontsize=10)
     axis.grid(alpha=0.3, which="both")
     save(figure, path)
 

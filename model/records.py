@@ -79,7 +79,7 @@ def main():
     print("Model records")
     print("=============")
     print()
-    print(f"Written by ``make model-records`` (model/records.py) from the model's parameters of {arguments.source}.")
+    print(f"Written by ``make model-records`` (model/records.py) from the parameters of {arguments.source}.")
     print("Each transfer point is the mean of the sinc-squared samples at 1 kS/s over")
     print(f"{TRANSFER_PERIODS / 1000:.0f} ms of a DC input, noise off; gain and offset come from the end points.")
     print()

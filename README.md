@@ -33,7 +33,7 @@ The conversion control and its testbench are in `rtl/` and `tb/`. The benches ar
 
 ## Results
 
-The figures come from the clean-clone CI run (`.ci/run`) of commit 6b65c35, at the corners tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, 0 C) and ff_hot (ff, 3.6 V, 70 C). Every channel bench simulates the drawn core extracted with capacitance (`signoff/core.toml`), with the control amplifier, the bias and the kit's logic cells as schematics; the block benches simulate their block's schematic. Mismatch rows use 30 fixed-seed samples at tt.
+The figures come from the clean-clone CI run (`.ci/run`) of commit 01de0e6, at the corners tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, 0 C) and ff_hot (ff, 3.6 V, 70 C). Every channel bench simulates the drawn core extracted with capacitance (`signoff/core.toml`), with the control amplifier, the bias and the kit's logic cells as schematics; the block benches simulate their block's schematic. The model's rows come from the errors-and-noise model with its parameters from block runs on the extracted core at the same corner, and the logic's from the routed netlist. The datasheet (`doc/datasheet.rst`) gives the same run's figures as min, typical and max. Mismatch rows use 30 fixed-seed samples at tt.
 
 | Row | Limit | Result (worst) | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -62,19 +62,18 @@ The figures come from the clean-clone CI run (`.ci/run`) of commit 6b65c35, at t
 | Source against sink copy, mean ±3 sigma (project row) | ±1.5 % | −0.98 to +1.05 % | tt | schematic | met |
 | Source against sink copy through the core, nominal (core row, `signoff/core.toml` in the same CI run) | ±0.7 % | −0.024 % | ss_cold | extracted core | met |
 | Copies with `iref` fed by a plain PMOS pair (project row) | ±0.1 % | −0.82 % | ss_cold | schematic | missed, pending |
-| Model agreement, INL | | | | | not built yet |
+| Model count minus transistor count at +400 and −400 nA, 256 cycles | ±2 counts | +1 and −1 | ff_hot | model, extracted core | met at all corners |
+| Range A INL over ±500 nA (stretch) | ≤ 0.05 %FS | 0.0059 %FS | tt | model | met at all corners |
+| The model's own error at ±400 nA from its block parameters (project rows) | ±2.5 %FS | ±0.54 %FS | tt | model | met |
+| Setup slack, recovery included, worst of the slow and fast Liberty corners with a 5 % derate | ≥ 0 | 10.08 ns | | routed | met |
+| Hold slack, removal included, the same corners and derate | ≥ 0 | 0.16 ns | | routed | met |
+| Routing DRC, slew, capacitance, fanout and antenna violations | 0 | 0 | | routed | met |
+| Logic testbench failures on the routed netlist with the kit's cell models (project row) | 0 | 0 | | routed | met |
+| Logic power, OpenSTA on the power run's own activity, plus the kit drivers on dvdd (stretch) | reported | 71.9 uW | tt | routed, extracted core | reported |
 
-Every other project row in `signoff/channel.toml` is met in that run. The crossings that no corner covers are recorded in `doc/crossings.rst`, every row met there with the mismatch rows at 30 samples (commit 18a5181). That `.ci/run` took 23.6 minutes on 8 cores and 178 CPU-minutes; one 256-cycle loop run took 9.2 CPU-minutes at tt on the extracted core with eight runs sharing the machine, against the 5 asked (pending `loop_run_time`). CPU-minutes by bench are in `doc/design_notes.rst`.
+Every other project row in `signoff/channel.toml` is met in that run, and the four planted faults (the strobe one clock early in the logic, a segment left out of the reference stack, the gated reference's NMOS cascodes drawn at half width in the layout, a segment left out of the sink copy's stack) were each caught. The crossings that no corner covers are recorded in `doc/crossings.rst`, every row met there with the mismatch rows at 30 samples (commit 18a5181).
 
-The logic flow came after that run. Its rows below are from `signoff sim` runs of the benches `logic_flow` and `power` at tt, not from CI.
-
-| Row | Limit | Result | Netlist | Status |
-|---|---|---|---|---|
-| Setup slack, recovery included, worst of the slow and fast corners with a 5 % derate | ≥ 0 | 10.08 ns | routed | met |
-| Hold slack, removal included, the same corners and derate | ≥ 0 | 0.16 ns | routed | met |
-| Routing DRC, slew, capacitance, fanout and antenna violations | 0 | 0 | routed | met |
-| Logic testbench failures on the routed netlist (project row) | 0 | 0 | routed, kit cell models | met |
-| Logic power, OpenSTA on the power run's activity, plus the kit drivers on dvdd | reported | 71.6 + 0.29 uW | routed, extracted core | reported |
+That `.ci/run` took 36.0 minutes on 8 cores and 260 CPU-minutes, over the 30 minutes and 200 CPU-minutes that CI is held to (pending `ci_time`): the model bench reruns the ±400 nA loops on transistors at each corner for its agreement rows, six 256-cycle runs of about 9.8 CPU-minutes each. One 256-cycle loop run took 9.5 CPU-minutes at tt on the extracted core with eight runs sharing the machine, against the 5 asked (pending `loop_run_time`). CPU-minutes by bench are in `doc/design_notes.rst`.
 
 ## Pins
 
@@ -112,7 +111,7 @@ The project needs the `signoff` command, which is the project's sign-off: only a
 - `make demo` runs the channel at +250 nA in range A at the typical corner and prints the bitstream current and its error.
 - `make crossings` runs each block's shortest bench at four crossings of process, supply, temperature and passives that no signed-off corner covers, outside CI, and rewrites `doc/crossings.rst`.
 - `make flow` runs the conversion control through the OpenROAD flow, and `make logic-flow` prints its slacks, violations and the routed netlist's testbench failures.
-- `make model-records`, `make plots` and `make characteristics` rebuild the model's records and the datasheet's curves and table, outside CI.
+- `make model-records`, `make plots` and `make characteristics` rebuild the model's records and the datasheet's curves and table, outside CI, from the runs that the last `make test` left under `build/signoff/channel/spec` (`SPEC_RUNS`), and name that run (`RUN`, by default the commit that `make signoff` wrote down).
 - `make test` runs what CI runs: it builds the logic and its routed netlist, runs the unit tests of the measurement code, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
 
 Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending` with their reasons.
