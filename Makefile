@@ -118,6 +118,7 @@ plots: model-records layout-png
 	  --loop-source "extracted core, tt, $(RUN)" --tables $(RECORDS) --model-source "tt, $(RUN)"
 
 characteristics:
+	mkdir -p $(RECORDS)
 	$(PYTHON) doc/characteristics.py $(SPEC_RUNS)/values.csv --run "$(RUN)" > $(RECORDS)/characteristics.rst
 	mv $(RECORDS)/characteristics.rst doc/characteristics.rst
 
