@@ -101,23 +101,26 @@ crossings: rtl
 # Outside CI. They read what the last `make test` left under SPEC_RUNS: the
 # model bench's block run at tt with loops = 0, the +250 nA loop at tt and the
 # table of values, so the records, curves and characteristics all come from
-# one run, which RUN names (by default the commit that `make signoff` wrote
-# down). plots needs matplotlib.
+# one run, which RUN must name, for example RUN="the clean-clone CI run of
+# commit 01de0e6". plots needs matplotlib.
 SPEC_RUNS ?= build/signoff/channel/spec
-RUN ?= the signoff run of commit $(shell cat build/signoff_commit.txt 2>/dev/null || echo unknown)
 RECORDS := build/records
+NAMED_RUN = @test -n "$(RUN)" || { echo 'name the run that left $(SPEC_RUNS): RUN="..."' >&2; exit 1; }
 
 model-records:
+	$(NAMED_RUN)
 	rm -rf $(RECORDS) && mkdir -p $(RECORDS)
 	$(PYTHON) model/records.py $(SPEC_RUNS)/model/tt_loops_0/parameters.txt \
 	  --source "the model bench's block run at tt on the extracted core in $(RUN)" --tables $(RECORDS) > $(RECORDS)/model_records.rst
 	mv $(RECORDS)/model_records.rst doc/model_records.rst
 
 plots: model-records layout-png
+	$(NAMED_RUN)
 	$(PYTHON) doc/plots.py --loop $(SPEC_RUNS)/loop_pos250/tt/loop.txt \
 	  --loop-source "extracted core, tt, $(RUN)" --tables $(RECORDS) --model-source "tt, $(RUN)"
 
 characteristics:
+	$(NAMED_RUN)
 	mkdir -p $(RECORDS)
 	$(PYTHON) doc/characteristics.py $(SPEC_RUNS)/values.csv --run "$(RUN)" > $(RECORDS)/characteristics.rst
 	mv $(RECORDS)/characteristics.rst doc/characteristics.rst
@@ -129,7 +132,6 @@ demo: rtl
 	$(SIGNOFF) sim signoff/channel.toml loop_pos250 --corner tt
 
 signoff: rtl gate layout
-	git describe --always --dirty > build/signoff_commit.txt 2>/dev/null || echo unknown > build/signoff_commit.txt
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 test: rtl gate unit signoff

@@ -111,7 +111,7 @@ The project needs the `signoff` command, which is the project's sign-off: only a
 - `make demo` runs the channel at +250 nA in range A at the typical corner and prints the bitstream current and its error.
 - `make crossings` runs each block's shortest bench at four crossings of process, supply, temperature and passives that no signed-off corner covers, outside CI, and rewrites `doc/crossings.rst`.
 - `make flow` runs the conversion control through the OpenROAD flow, and `make logic-flow` prints its slacks, violations and the routed netlist's testbench failures.
-- `make model-records`, `make plots` and `make characteristics` rebuild the model's records and the datasheet's curves and table, outside CI, from the runs that the last `make test` left under `build/signoff/channel/spec` (`SPEC_RUNS`), and name that run (`RUN`, by default the commit that `make signoff` wrote down).
+- `make model-records`, `make plots` and `make characteristics` rebuild the model's records and the datasheet's curves and table, outside CI, from the runs that the last `make test` left under `build/signoff/channel/spec` (`SPEC_RUNS`), and name that run in what they write (`RUN`, which must be given).
 - `make test` runs what CI runs: it builds the logic and its routed netlist, runs the unit tests of the measurement code, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
 
 Rows that are not met yet, and parts that are not built yet, are listed in `signoff/pending` with their reasons.
