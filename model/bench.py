@@ -130,25 +130,15 @@ def model_figures(parameters, folder, transistors):
             np.savetxt(Path(folder) / f"bits_{name}.txt", table, fmt=["%d", "%d", "%d", "%.4f"],
                        header="bit transistor model model_int_out_minus_we_mv")
     totals = np.linspace(-INL_SPAN_A, INL_SPAN_A, INL_POINTS)
-    figures["inl_pct_fs"] = inl(parameters, totals)[2]
+    figures["inl_pct_fs"] = inl(parameters, totals)
     figures["slow_pole_us"] = converter.slow_pole_s() * 1e6
     return figures
 
 
-def transfer(parameters, totals, periods, range_b=False):
-    """Mean of the sinc-squared samples against the cell's total current."""
-    converter = loop.Loop(parameters, range_b)
-    bits, _ = converter.run(loop.faradaic_for(totals), periods)
-    return np.mean(loop.sinc2(loop.bit_current_a(bits, range_b)), axis=-1)
-
-
 def inl(parameters, totals, periods=INL_PERIODS, range_b=False):
-    """Transfer, its deviation from the line through its end points, and the largest deviation in %FS."""
-    readings = transfer(parameters, totals, periods, range_b)
-    line = readings[0] + (readings[-1] - readings[0]) * (totals - totals[0]) / (totals[-1] - totals[0])
-    deviation = readings - line
-    full_scale = loop.FULL_SCALE_A / (loop.PERIOD_CLOCKS if range_b else 1)
-    return readings, deviation, float(np.max(np.abs(deviation)) / full_scale * 100)
+    """The largest deviation from the line through the transfer's end points, in %FS."""
+    _, _, _, deviation = loop.linearity(parameters, totals, periods, range_b)
+    return float(np.max(np.abs(deviation)) / loop.full_scale_a(range_b) * 100)
 
 
 def main():

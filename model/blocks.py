@@ -2,6 +2,7 @@ import concurrent.futures
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -10,6 +11,10 @@ from scipy.optimize import least_squares
 from model.loop import CE_V, CLOCK_S, DOUBLE_LAYER_F, SOLUTION_OHM, CHARGE_TRANSFER_OHM
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure  # noqa: E402
+
 DECKS = Path(__file__).resolve().parent / "decks"
 
 # Lines of an ngspice log that void its results, as signoff reads them.
@@ -120,16 +125,15 @@ def values(text, names):
 
 
 def read_columns(path, columns):
-    """wrdata columns: time, then one value a column."""
-    if not Path(path).exists():
-        raise BlockError(f"{path} is missing")
+    """wrdata columns: time, then one value a column, read as the benches read theirs."""
+    names = [f"column_{index}" for index in range(columns)]
     try:
-        raw = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise BlockError(f"{path} is garbled: {error}") from None
-    if raw.shape[1] != 2 * columns or raw.shape[0] < 10 or not np.all(np.isfinite(raw)):
-        raise BlockError(f"{path} has {raw.shape[1]} columns and {raw.shape[0]} rows, or a value that is not a number")
-    return raw[:, 0], [raw[:, 2 * index + 1] for index in range(columns)]
+        table = measure.read_table(path, names)
+    except measure.MeasureError as error:
+        raise BlockError(str(error)) from None
+    if len(table["time"]) < 10:
+        raise BlockError(f"{path} has {len(table['time'])} rows")
+    return table["time"], [table[name] for name in names]
 
 
 def running_charge(time, current):

@@ -276,6 +276,11 @@ def bit_current_a(bits, range_b=False):
     return IREF_A * (2 * np.asarray(bits, dtype=float) - 1) * gated / PERIOD_CLOCKS
 
 
+def full_scale_a(range_b=False):
+    """600 nA in range A, a 32nd of it in range B."""
+    return FULL_SCALE_A / (PERIOD_CLOCKS if range_b else 1)
+
+
 # DECIMATOR
 def sinc2(values, ratio=DECIMATION):
     """Two cascaded boxcars of `ratio` samples, one output every `ratio` inputs, unit gain at DC.
@@ -290,6 +295,18 @@ def sinc2(values, ratio=DECIMATION):
     total = np.cumsum(np.concatenate((np.zeros(once.shape[:-1] + (1,)), once), axis=-1), axis=-1)
     twice = total[..., ratio:] - total[..., :-ratio]
     return twice[..., ::ratio] / ratio**2
+
+
+# TRANSFER
+def linearity(parameters, totals_a, periods, range_b=False):
+    """Mean of the sinc-squared samples at each DC total cell current, noise off, with the gain and
+    offset of the line through the end points and each reading's deviation from that line."""
+    totals_a = np.asarray(totals_a, dtype=float)
+    bits, _ = Loop(parameters, range_b).run(faradaic_for(totals_a), periods)
+    readings = np.mean(sinc2(bit_current_a(bits, range_b)), axis=-1)
+    gain = (readings[-1] - readings[0]) / (totals_a[-1] - totals_a[0])
+    offset = readings[0] - gain * totals_a[0]
+    return readings, gain, offset, readings - (offset + gain * totals_a)
 
 
 # NOISE

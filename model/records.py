@@ -19,21 +19,10 @@ NOISE_SEED = 7
 INL_A_LIMIT = 0.05
 
 
-def transfer(parameters, totals_a, range_b):
-    """Mean of the sinc-squared samples at each DC input, against the cell's total current."""
-    bits, _ = loop.Loop(parameters, range_b).run(loop.faradaic_for(totals_a), TRANSFER_PERIODS)
-    samples = loop.sinc2(loop.bit_current_a(bits, range_b))
-    return np.mean(samples, axis=-1)
-
-
 def linearity(parameters, span_a, points, range_b):
-    """Readings, their gain and offset, and the deviation from the line through the end points."""
+    """Readings at evenly spaced DC inputs, their gain and offset, and the deviation from the line through the end points."""
     totals = np.linspace(-span_a, span_a, points)
-    readings = transfer(parameters, totals, range_b)
-    gain = (readings[-1] - readings[0]) / (totals[-1] - totals[0])
-    offset = readings[0] - gain * totals[0]
-    deviation = readings - (offset + gain * totals)
-    return totals, readings, gain, offset, deviation
+    return (totals,) + loop.linearity(parameters, totals, TRANSFER_PERIODS, range_b)
 
 
 def noise_spectrum(parameters):
@@ -67,7 +56,7 @@ def main():
     lines = []
     for label, span, points, range_b in (("A", 580e-9, 59, False), ("B", 18e-9, 37, True)):
         totals, readings, gain, offset, deviation = linearity(parameters, span, points, range_b)
-        full_scale = loop.FULL_SCALE_A / (loop.PERIOD_CLOCKS if range_b else 1)
+        full_scale = loop.full_scale_a(range_b)
         write_table(tables / f"transfer_{label.lower()}.txt", "input_na reading_na deviation_pct_fs",
                     [totals * 1e9, readings * 1e9, 100 * deviation / full_scale])
         inside = np.abs(totals) <= (500e-9 if not range_b else 18e-9) + 1e-15
