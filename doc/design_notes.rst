@@ -361,6 +361,11 @@ transistor channel at +-400 nA. Figures below are from ``signoff sim`` of
   0.0019 and 0.0056 %FS at tt, ss_cold and ff_hot. With eight other runs on
   the machine a corner's block runs took 1.1 CPU-minutes and its two loop
   runs, side by side, 19.5.
+- **Records from the parameters file.** The records read the parameters as
+  the bench wrote them, to eight digits. At ff_hot that rounding moves the
+  INL from 0.00558 %FS (the bench in the CI run of commit 01de0e6) to
+  0.00564 %FS, 0.4 pA of deviation; tt and ss_cold read the same to six
+  digits.
 - **Range B gain.** The model reads range B 0.65 % high, a window's charge
   0.65 % short of 600 nA times one clock. ``gain_b`` reads -1.53 % at tt, of
   which about 0.8 % is its reading of the filter charge (see the bench
@@ -427,6 +432,8 @@ Benches
   260 CPU-minutes (user and system time of the whole run), over the 30 and
   200 that CI is held to (pending ``ci_time``), against 23.6 minutes and
   178 CPU-minutes for commit 6b65c35 before the model and the logic flow.
+  The clean-clone CI run of commit 47ae906 gave the same figures in 39.0
+  minutes and 282 CPU-minutes.
   The model bench's six transistor loops account for 59 of the difference:
   its agreement rows hold at every corner, and signoff gives each bench its
   own folder, so the loops of ``loop_pos400`` and ``loop_neg400`` cannot

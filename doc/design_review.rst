@@ -205,7 +205,8 @@ Review of the first cut
        now starts first in CI instead of trailing it. The clean-clone CI
        of commit 6b65c35 took 23.6 minutes and 178 CPU-minutes; with the
        model bench's six transistor loops, that of commit 01de0e6 took
-       36.0 minutes and 260, over the 30 and 200 (pending ``ci_time``).
+       36.0 minutes and 260, and that of 47ae906 39.0 and 282, over the 30
+       and 200 (pending ``ci_time``).
      - CPU-minutes per bench in the design notes; ``signoff/pending``
    * - R21
      - The ``iref`` pin sits at 2.4 to 2.6 V.

@@ -73,7 +73,7 @@ The figures come from the clean-clone CI run (`.ci/run`) of commit 01de0e6, at t
 
 Every other project row in `signoff/channel.toml` is met in that run, and the four planted faults (the strobe one clock early in the logic, a segment left out of the reference stack, the gated reference's NMOS cascodes drawn at half width in the layout, a segment left out of the sink copy's stack) were each caught. The crossings that no corner covers are recorded in `doc/crossings.rst`, every row met there with the mismatch rows at 30 samples (commit 18a5181).
 
-That `.ci/run` took 36.0 minutes on 8 cores and 260 CPU-minutes, over the 30 minutes and 200 CPU-minutes that CI is held to (pending `ci_time`): the model bench reruns the ±400 nA loops on transistors at each corner for its agreement rows, six 256-cycle runs of about 9.8 CPU-minutes each. One 256-cycle loop run took 9.5 CPU-minutes at tt on the extracted core with eight runs sharing the machine, against the 5 asked (pending `loop_run_time`). CPU-minutes by bench are in `doc/design_notes.rst`.
+That `.ci/run` took 36.0 minutes on 8 cores and 260 CPU-minutes, and the clean-clone CI run of commit 47ae906, which gave the same figures, 39.0 minutes and 282 CPU-minutes, both over the 30 minutes and 200 CPU-minutes that CI is held to (pending `ci_time`): the model bench reruns the ±400 nA loops on transistors at each corner for its agreement rows, six 256-cycle runs of about 9.8 CPU-minutes each. One 256-cycle loop run took 9.5 CPU-minutes at tt on the extracted core with eight runs sharing the machine, against the 5 asked (pending `loop_run_time`). CPU-minutes by bench are in `doc/design_notes.rst`.
 
 ## Pins
 
