@@ -7,7 +7,7 @@ vreference redox_source 0 pwl(0 0 1u 0 2u 1.0)
 rreference redox_source vredox 100k
 
 * BLOCK
-xbias vdda 0 vredox vwe vdump ib_ctrl ib_int ib_buf bias
+xbias vdda 0 vredox vwe vdump ib_ctrl ib_int ib_buf vwe vdump bias
 
 * LOADS
 xctrl_diode ctrl_load ctrl_load vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58

@@ -29,7 +29,7 @@ set bias_plot = $curplot
 let boltzmann = 1.380649e-23
 let weight = vector(5)*0
 let index = 0
-foreach body xbias.xbody.xwe_rtop xbias.xbody.xwe_rbottom xbias.xbody.xcore_r xbias.xbody.xwe_rz xbias.xbody.xdump_rz
+foreach body xbias.xwe_rtop xbias.xwe_rbottom xbias.xcore_r xbias.xwe_rz xbias.xdump_rz
   set resistance = @r.{$body}.rbody[resistance]
   set current = @r.{$body}.rbody[i]
   set width = @r.{$body}.rbody[w]
@@ -52,7 +52,7 @@ foreach cell_value 1 0
   let flicker = 0*frequency
   let divider = 0*frequency
   let index = 0
-  foreach body xbias.xbody.xwe_rtop xbias.xbody.xwe_rbottom xbias.xbody.xcore_r xbias.xbody.xwe_rz xbias.xbody.xdump_rz
+  foreach body xbias.xwe_rtop xbias.xwe_rbottom xbias.xcore_r xbias.xwe_rz xbias.xdump_rz
     set thermal = onoise_r.{$body}.rbody_thermal
     let share = ($thermal)^2*{$bias_plot}.weight[index]/frequency
     let flicker = flicker + share

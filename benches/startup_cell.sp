@@ -19,7 +19,7 @@ rcharge_transfer we cell_mid 20meg
 * own we and ce are no reference at first_valid, where the start of
 * conversion kicks both by up to 30 mV. Under mismatch the copy would draw
 * offsets of its own, so the row must stay without samples.
-xsettled_bias vdda vss vredox settled_vwe settled_vdump settled_ib_ctrl settled_ib_int settled_ib_buf bias
+xsettled_bias vdda vss vredox settled_vwe settled_vdump settled_ib_ctrl settled_ib_int settled_ib_buf settled_vwe settled_vdump bias
 xsettled_amp vdda vss vredox settled_ce settled_ce settled_ib_ctrl ctrl_amp
 xsettled_int vdda vss settled_vwe settled_we settled_out vdda settled_ib_int integrator
 rsettled_solution settled_ce settled_mid 5k

@@ -1,15 +1,12 @@
 vdump follower loop gain and load step
 
-* bias_body, which brings out the loop-break ports, is defined in the cell file
-.include $ROOT/circuits/bias.sp
-
 * SUPPLY AND REFERENCE
 vsupply vdda 0 {vdd}
 vreference redox_source 0 1.0
 rreference redox_source vredox 100k
 
 * BLOCK, DUMP LOOP OPENED AT THE FOLLOWER INPUT
-xbias vdda 0 vredox vwe vdump ib_ctrl ib_int ib_buf vwe dump_sense bias_body
+xbias vdda 0 vredox vwe vdump ib_ctrl ib_int ib_buf vwe dump_sense bias
 vprobe vdump dump_sense dc 0 ac 0
 iprobe 0 vdump dc 0 ac 0
 

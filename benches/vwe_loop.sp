@@ -1,15 +1,12 @@
 vwe amplifier loop gain
 
-* bias_body, which brings out the loop-break ports, is defined in the cell file
-.include $ROOT/circuits/bias.sp
-
 * SUPPLY AND REFERENCE
 vsupply vdda 0 {vdd}
 vreference redox_source 0 1.0
 rreference redox_source vredox 100k
 
 * BLOCK, VWE LOOP OPENED AT THE OUTPUT STAGE
-xbias vdda 0 vredox vwe vdump ib_ctrl ib_int ib_buf we_drive vdump bias_body
+xbias vdda 0 vredox vwe vdump ib_ctrl ib_int ib_buf we_drive vdump bias
 vprobe we_drive vwe dc 0 ac 0
 iprobe 0 we_drive dc 0 ac 0
 

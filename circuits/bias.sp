@@ -1,9 +1,6 @@
-.subckt bias vdda vss vredox vwe vdump ib_ctrl ib_int ib_buf
-xbody vdda vss vredox vwe vdump ib_ctrl ib_int ib_buf vwe vdump bias_body
-.ends
-
-* The buffer loops close through the last two ports, which lets a testbench open them.
-.subckt bias_body vdda vss vredox vwe vdump ib_ctrl ib_int ib_buf we_drive dump_sense
+* The buffer loops close outside the block, we_drive to vwe and dump_sense to
+* vdump, so that a testbench can open them on the drawn block.
+.subckt bias vdda vss vredox vwe vdump ib_ctrl ib_int ib_buf we_drive dump_sense
 
 * CONSTANT-GM CORE
 xcore_p1 pbias pbias vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; long for mirror output resistance
