@@ -69,8 +69,14 @@ build/channel_gate_setup.inc: benches/channel_setup.inc
 logic-flow: $(FLOW_NETLIST) build/conv_ctrl_gate_tb.vvp
 	$(PYTHON) flow/figures.py $(FLOW_WORK) build/conv_ctrl_gate_tb.vvp
 
+# core.tcl starts from an empty build/layout, so it runs first. Every other
+# block draws in a folder of its own under it and writes its GDS beside the core's.
+LAYOUT_BLOCKS := core
+
 layout:
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
+	for block in $(LAYOUT_BLOCKS); do \
+	  $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$$block.tcl </dev/null || exit 1; \
+	done
 
 layout-png: layout
 	$(PYTHON_EXE) layout/render.py build/layout/gated_ref.gds doc/gated_ref_layout.png
