@@ -19,7 +19,7 @@ CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 # cannot race them and the outputs settle before the bench samples at 1 ns.
 GATE_SIM := $(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#0.1 $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v
 
-.PHONY: all rtl gate flow logic-bench logic-flow unit demo signoff test layout layout-png crossings model-records plots characteristics clean
+.PHONY: all rtl gate flow logic-bench logic-flow unit demo signoff test layout simulated layout-png crossings model-records plots characteristics clean
 
 all: rtl gate
 
@@ -78,6 +78,15 @@ layout:
 	  $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$$block.tcl </dev/null || exit 1; \
 	done
 
+# Each drawn block is simulated from signoff's extraction with the shorted
+# dummies left out, since they carry no current but cost as much as any other
+# device at every time point. signoff checks the copy against the schematic.
+simulated: layout
+	for block in $(LAYOUT_BLOCKS); do \
+	  $(SIGNOFF) extract signoff/$$block.toml $$block && \
+	  $(PYTHON) layout/simulated.py build/extracted/$$block.spice build/simulated/$$block.spice || exit 1; \
+	done
+
 layout-png: layout
 	$(PYTHON_EXE) layout/render.py build/layout/gated_ref.gds doc/gated_ref_layout.png
 	$(PYTHON_EXE) layout/render.py build/layout/core.gds doc/core_layout.png --width 1600
@@ -90,7 +99,7 @@ CROSSING_BENCHES := ctrl_loop int_loop int_reset int_release vwe_loop vdump_loop
 CROSSING_MISMATCH := copy_match comp_threshold
 CROSSING_JOBS ?= 2
 
-crossings: rtl
+crossings: rtl simulated
 	mkdir -p build/crossings
 	git describe --always --dirty > build/crossings/commit
 	for corner in $(CROSSING_CORNERS); do \
@@ -134,10 +143,10 @@ characteristics:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-demo: rtl
+demo: rtl simulated
 	$(SIGNOFF) sim signoff/channel.toml loop_pos250 --corner tt
 
-signoff: rtl gate layout
+signoff: rtl gate simulated
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 test: rtl gate unit signoff

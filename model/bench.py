@@ -1,5 +1,4 @@
 import os
-import re
 import sys
 import time
 from pathlib import Path
@@ -17,7 +16,9 @@ from model import blocks, loop  # noqa: E402
 LIBRARY = ("core", "ctrl_amp", "bias")
 JOBS = 2
 CYCLES = 256
-LOOP_BENCHES = ("pos400", "neg400")
+# The range A loops behind the bitstream, kick and agreement rows. The bench
+# source runs beside the 50 nA that the 20 Mohm draws at 1 V.
+LOOP_SOURCES = {"pos400": 350e-9, "neg400": -450e-9}
 INL_POINTS = 41
 INL_SPAN_A = 500e-9
 INL_PERIODS = 8 * loop.DECIMATION
@@ -39,7 +40,6 @@ RUN_PARAMETERS = {
     "threshold": ["threshold_mv"],
     "noise": ["amp_noise_1hz_fa", "amp_noise_white_fa", "amp_noise_1khz_rise_fa", "copy_noise_1hz_fa", "copy_noise_white_fa"],
 }
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "": 1.0}
 
 
 def environment(name):
@@ -47,15 +47,6 @@ def environment(name):
     if not value:
         raise blocks.BlockError(f"{name} is not set")
     return value
-
-
-def bench_source(name):
-    """The faradaic source of benches/loop_NAME.sp."""
-    text = (ROOT / "benches" / f"loop_{name}.sp").read_text()
-    match = re.search(r"(?im)^\.param\s+faradaic_source\s*=\s*([-+\d.eE]+)(meg|[fpnumk]?)\s*$", text)
-    if not match:
-        raise blocks.BlockError(f"benches/loop_{name}.sp sets no faradaic_source")
-    return float(match[1]) * SCALE[match[2].lower()]
 
 
 # BLOCK RUNS
@@ -81,10 +72,10 @@ def loop_deck(folder, header, netlist, name):
         raise blocks.BlockError("benches/channel_loop.inc no longer sets loop_stop")
     columns = "v(bit_out) v(bit_valid) v(overload) v(we) v(cell_mid) v(xchannel.int_out) i(vfaradaic) i(vvdda) i(vdvdd)"
     deck = "\n".join([
-        f"Model agreement: channel loop, range A, as benches/loop_{name}.sp",
+        f"Channel loop, range A, {name}",
         f".include {header}",
         f".include {netlist}",
-        f".param faradaic_source={bench_source(name):g}",
+        f".param faradaic_source={LOOP_SOURCES[name]:g}",
         blocks.link_cosim(head, folder),
         f".csparam loop_stop={{first_valid_time + {CYCLES}*loop_period + 50n}}",
         ".control",
@@ -100,10 +91,10 @@ def loop_deck(folder, header, netlist, name):
 
 
 def transistor_loops(folder, header, netlist, dvdd):
-    decks = [loop_deck(folder, header, netlist, name) for name in LOOP_BENCHES]
+    decks = [loop_deck(folder, header, netlist, name) for name in LOOP_SOURCES]
     done = blocks.simulate_all(decks, JOBS)
     found = {}
-    for name in LOOP_BENCHES:
+    for name in LOOP_SOURCES:
         table = measure.read_table(Path(folder) / f"loop_{name}.txt", COLUMNS)
         _, bits = measure.sample_bits(table["time"], table["bit_valid"], table["bit_out"], dvdd / 2)
         figures = measure.loop_figures(table, cycles=CYCLES, threshold=dvdd / 2)
@@ -115,8 +106,7 @@ def transistor_loops(folder, header, netlist, dvdd):
 def model_figures(parameters, folder, transistors):
     figures = {}
     converter = loop.Loop(parameters)
-    for name in LOOP_BENCHES:
-        source = bench_source(name)
+    for name, source in LOOP_SOURCES.items():
         bits, levels = converter.run(source, CYCLES)
         ones = int(np.sum(bits))
         total = float(loop.total_for(source))
@@ -126,6 +116,7 @@ def model_figures(parameters, folder, transistors):
             figures[f"count_diff_{name}"] = ones - transistors[name]["figures"]["ones"]
             figures[f"transistor_ones_{name}"] = transistors[name]["figures"]["ones"]
             figures[f"transistor_error_{name}_pct_fs"] = transistors[name]["figures"]["error_pct_fs"]
+            figures[f"we_kick_{name}_mv"] = transistors[name]["figures"]["we_kick_mv"]
             table = np.column_stack((np.arange(1, CYCLES + 1), transistors[name]["bits"], bits[0], levels[0] * 1e3))
             np.savetxt(Path(folder) / f"bits_{name}.txt", table, fmt=["%d", "%d", "%d", "%.4f"],
                        header="bit transistor model model_int_out_minus_we_mv")

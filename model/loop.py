@@ -276,6 +276,16 @@ def bit_current_a(bits, range_b=False):
     return IREF_A * (2 * np.asarray(bits, dtype=float) - 1) * gated / PERIOD_CLOCKS
 
 
+def longest_run(bits):
+    """Longest run of equal bits in each row of a batch."""
+    bits = np.atleast_2d(np.asarray(bits))
+    longest = np.zeros(bits.shape[0], dtype=int)
+    for row, values in enumerate(bits):
+        ends = np.concatenate(([-1], np.flatnonzero(np.diff(values) != 0), [values.size - 1]))
+        longest[row] = np.max(np.diff(ends))
+    return longest
+
+
 def full_scale_a(range_b=False):
     """600 nA in range A, a 32nd of it in range B."""
     return FULL_SCALE_A / (PERIOD_CLOCKS if range_b else 1)

@@ -18,6 +18,14 @@ NOISE_SECONDS = 4
 NOISE_SEED = 7
 INL_A_LIMIT = 0.05
 
+# OVERLOAD COUNTER
+# conv_ctrl raises overload at the OVERLOAD_RUN_A-th or OVERLOAD_RUN_B-th
+# equal bit in a row. Inputs are stepped up from these starts towards full
+# scale, each held for RUN_PERIODS from a reset integrator, noise off.
+OVERLOAD_RUN = {"A": 32, "B": 12}
+RUN_SWEEP = {"A": (450e-9, 0.5e-9), "B": (12e-9, 0.025e-9)}
+RUN_PERIODS = 4096
+
 
 def linearity(parameters, span_a, points, range_b):
     """Readings at evenly spaced DC inputs, their gain and offset, and the deviation from the line through the end points."""
@@ -36,6 +44,23 @@ def noise_spectrum(parameters):
     band = (frequency >= 1) & (frequency <= 100)
     rms = float(np.sqrt(np.trapezoid(density[band], frequency[band])))
     return frequency, density, rms, float(np.mean(samples))
+
+
+def counter_range(parameters, label):
+    """The largest input of each sign below which no stepped input trips the run counter."""
+    start, step = RUN_SWEEP[label]
+    range_b = label == "B"
+    full_scale = loop.full_scale_a(range_b)
+    magnitudes = np.arange(start, full_scale + step / 2, step)
+    found = []
+    for sign in (1, -1):
+        bits, _ = loop.Loop(parameters, range_b).run(loop.faradaic_for(sign * magnitudes), RUN_PERIODS)
+        trips = loop.longest_run(bits) >= OVERLOAD_RUN[label]
+        if trips[0]:
+            raise loop.ModelError(f"range {label} trips already at {sign * start * 1e9:g} nA")
+        first = int(np.argmax(trips)) if np.any(trips) else magnitudes.size
+        found.append(magnitudes[first - 1])
+    return found
 
 
 def write_table(path, header, columns):
@@ -98,6 +123,34 @@ def main():
     print(f"Range B at zero input with the seeded noise sequences (seed {NOISE_SEED}), {NOISE_SECONDS} s of")
     print(f"1 kS/s samples: {rms * 1e12:.2f} pA rms from 1 to 100 Hz (Welch, 1 Hz bins), mean {mean * 1e12:.1f} pA.")
     print("The model's noise is the .noise estimate of the amplifiers and copies, fitted from 1 to 500 Hz.")
+    print()
+    print("Input range left by the overload counter")
+    print("----------------------------------------")
+    print()
+    print("The counter raises ``overload`` at a run of equal bits, and a first-order loop")
+    print("at a duty p of ones makes runs of about p/(1 - p), so the counter trips below")
+    print(f"full scale. Each input was held for {RUN_PERIODS} periods from a reset integrator, noise off,")
+    print("and stepped up from the start given; the table gives the largest input of each")
+    print("sign below the first that tripped.")
+    print()
+    print(".. list-table::")
+    print("   :header-rows: 1")
+    print()
+    print("   * - Range")
+    print("     - Trips at")
+    print("     - Step")
+    print("     - Positive")
+    print("     - Negative")
+    print("     - Of full scale")
+    for label in ("A", "B"):
+        positive, negative = counter_range(parameters, label)
+        full_scale = loop.full_scale_a(label == "B")
+        print(f"   * - {label}")
+        print(f"     - {OVERLOAD_RUN[label]} equal bits")
+        print(f"     - {RUN_SWEEP[label][1] * 1e9:g} nA")
+        print(f"     - +{positive * 1e9:.3f} nA")
+        print(f"     - -{negative * 1e9:.3f} nA")
+        print(f"     - {100 * min(positive, negative) / full_scale:.1f} %")
     print()
     print(f"The records took {time.process_time() - started:.0f} CPU-seconds of Python.")
 

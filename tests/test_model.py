@@ -78,6 +78,21 @@ def test_leakage_out_of_we_reads_as_anodic_current():
 
 
 # DECIMATOR
+def test_longest_run_counts_either_level_in_each_row():
+    bits = np.array([[1, 1, 0, 0, 0, 1], [0, 1, 1, 1, 1, 0], [1, 1, 1, 1, 1, 1]])
+    assert list(loop.longest_run(bits)) == [3, 4, 6]
+    assert list(loop.longest_run([0, 1, 0])) == [1]
+
+
+def test_runs_lengthen_towards_full_scale():
+    # a first-order loop at a duty p of ones makes runs of about p / (1 - p)
+    bits, _ = loop.Loop(ideal()).run(loop.faradaic_for(np.array([300e-9, 540e-9, -540e-9])), 1024)
+    runs = loop.longest_run(bits)
+    assert 2 <= runs[0] <= 4
+    assert 17 <= runs[1] <= 21
+    assert 17 <= runs[2] <= 21
+
+
 def test_decimator_passes_dc_with_unit_gain():
     samples = loop.sinc2(np.full(20 * loop.DECIMATION, 0.37))
     assert np.allclose(samples, 0.37, rtol=1e-12)
