@@ -8,12 +8,18 @@ Xtail1 tail ib vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=6 as=1.16 ad=1.16 ps
 Xtail2 tail ib vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=6 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; second unit
 
 * INPUT PAIR
-Xinp stage1 inp tail tail sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; 100 um2 for offset, body tied to source for headroom
-Xinn mirror inn tail tail sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; matches Xinp
+* Each side is two 5 um units, drawn ABBA between dummies.
+Xinp_1 stage1 inp tail tail sky130_fd_pr__pfet_g5v0d10v5 w=5 l=10 as=1.45 ad=1.45 ps=10.58 pd=10.58 ; 100 um2 a side for offset, body tied to source for headroom
+Xinp_2 stage1 inp tail tail sky130_fd_pr__pfet_g5v0d10v5 w=5 l=10 as=1.45 ad=1.45 ps=10.58 pd=10.58
+Xinn_1 mirror inn tail tail sky130_fd_pr__pfet_g5v0d10v5 w=5 l=10 as=1.45 ad=1.45 ps=10.58 pd=10.58 ; matches Xinp
+Xinn_2 mirror inn tail tail sky130_fd_pr__pfet_g5v0d10v5 w=5 l=10 as=1.45 ad=1.45 ps=10.58 pd=10.58
 
 * MIRROR
-Xdiode mirror mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=18 as=1.74 ad=1.74 ps=12.58 pd=12.58 ; 108 um2 in strong inversion for offset
-Xcopy stage1 mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=18 as=1.74 ad=1.74 ps=12.58 pd=12.58 ; matches Xdiode
+* Each side is two 3 um units, drawn ABBA between dummies.
+Xdiode_1 mirror mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=18 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; 108 um2 a side in strong inversion for offset
+Xdiode_2 mirror mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=18 as=0.87 ad=0.87 ps=6.58 pd=6.58
+Xcopy_1 stage1 mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=18 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; matches Xdiode
+Xcopy_2 stage1 mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=18 as=0.87 ad=0.87 ps=6.58 pd=6.58
 
 * CLASS-AB BIAS STACKS
 * Each stack sets the gate of one floating device two diode drops from its
@@ -31,8 +37,10 @@ Xfeedp pstack_bottom nstack_bottom vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 
 * so the offset rests on two matched PMOS sources and not on an NMOS return.
 * Its cascode keeps both sources at the same drain voltage as vdda moves, or
 * the supply ripple would reach ce through their output conductance.
-Xfloatsrc pgate ib vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=18 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; a quarter unit, long for matching
-Xbalance balance ib vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=18 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; matches Xfloatsrc
+Xfloatsrc_1 pgate ib vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=18 as=0.348 ad=0.348 ps=2.98 pd=2.98 ; a quarter unit in two ABBA units, long for matching, and 1.2 um wide because narrow units carry more current per um
+Xfloatsrc_2 pgate ib vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=18 as=0.348 ad=0.348 ps=2.98 pd=2.98
+Xbalance_1 balance ib vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=18 as=0.348 ad=0.348 ps=2.98 pd=2.98 ; matches Xfloatsrc
+Xbalance_2 balance ib vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=18 as=0.348 ad=0.348 ps=2.98 pd=2.98
 Xbalance_cascode mirror pstack_bottom balance balance sky130_fd_pr__pfet_g5v0d10v5 w=3 l=4 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; holds balance one diode below vdda, as pgate
 Xfloatp stage1 pstack_bottom pgate pgate sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; 0.125 uA idle
 Xfloatn pgate nstack_top stage1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; 0.125 uA idle
@@ -45,18 +53,5 @@ Xsource out pgate vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=12 l=2 as=3.48 ad=3.4
 * Above the 64 kHz cell zero the load looks like 5 kohm, so the stage1 node sets the crossing near 220 kHz.
 * Keep the bottom plate on out, which is the low-impedance side.
 Xmiller stage1 out sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; about 1 pF
-
-* WIRE LOADS
-cw_ib ib vss 3f
-cw_tail tail vss 3f
-cw_mirror mirror vss 2f
-cw_stage1 stage1 vss 4f
-cw_pgate pgate vss 3f
-cw_balance balance vss 1f
-cw_nstack_top nstack_top vss 2f
-cw_nstack_bottom nstack_bottom vss 2f
-cw_pstack_top pstack_top vss 2f
-cw_pstack_bottom pstack_bottom vss 2f
-cw_out out vss 5f
 
 .ends
