@@ -308,6 +308,58 @@ Core layout
   overlap capacitance across every MIM on top of the device, about 4.5 % on
   the 10 pF. It is the kit's extraction, so we keep it.
 
+Control amplifier layout
+------------------------
+
+``layout/ctrl_amp.tcl`` draws the control amplifier in 125 by 68.6 um with
+34 transistors, six of them dummies, and the 22 by 22 um Miller MIM. From vss
+up it holds the NMOS mirror, the input pair in one well on ``tail``, the
+class-AB bias and floating devices left of the capacitor with the sink on its
+right, the matched sources, and the PMOS bias row with the output source under
+vdda. Each matched pair is an ABBA row of half-width units with a dummy at each
+end, inside its own guard ring. ``stage1`` rises from the mirror and pair
+drains through the gap between the two ``Xinp`` units straight into the top
+plate, and ``out`` reaches the bottom plate on metal4 from the right.
+``signoff run signoff/ctrl_amp.toml`` passes DRC, LVS and the phase-margin row
+on the extracted block:
+
+========  ================  =================
+Corner    Schematic (deg)   Extracted (deg)
+========  ================  =================
+tt        71.65             70.12
+ss_cold   71.84             70.30
+ff_hot    71.15             69.57
+========  ================  =================
+
+- **Narrow source units.** The first cut split ``Xfloatsrc`` and ``Xbalance``
+  into two 1.5 um units each. The kit gives narrow PMOS more current per um,
+  so the pair carried 0.289 uA instead of 0.248 uA and the sink's idle
+  current fell from 1.41 to 1.23 uA. Units of 1.2 um give 0.248 uA and
+  1.41 uA again. The schematic now lists every matched device as the units
+  drawn, so that the channel's schematic runs see the same devices. The 3 um
+  mirror units cost about 1 dB of DC gain (97.0 to 96.0 dB at tt), and the
+  3-sigma offset on 30 samples moved from 7.5 to 8.0 mV.
+- **Input pair dummies.** The pair's body is its well on ``tail``, so its
+  dummies have all four terminals on ``tail`` and not on a supply rail. A
+  rail would need a well of their own 2 um away, and the end units would no
+  longer see a device at the array's pitch.
+- **Dummy tie on the 1.2 um row.** Magic reported met1.2 at both ends of
+  the source row, where the metal1 that shorts a dummy began 0.1 um above the
+  wire to the ring. The short now starts at the row centre and overlaps it.
+- **Via beside the rail vias.** The sink's vss riser landed 0.29 um from one
+  of the via pairs that join the mirror's ring to the vss rail. The via pairs
+  now start 3 um in from the ring's corner.
+- **Wiring capacitance.** Extraction takes the crossing at tt from 220 to
+  201 kHz and the margin from 71.7 to 70.1 deg. With the wire capacitors
+  deleted from a copy of the extracted netlist it crosses at 217 kHz, and
+  with only the 45 fF of Magic's metal4-over-metal3 fringe across the MIM
+  deleted, at 207 kHz. That fringe adds to the Miller capacitance, as on the
+  core's feedback capacitor. ``stage1`` carries 11 fF to vss and less than
+  0.2 fF to vdda.
+
+A whole ``signoff run signoff/ctrl_amp.toml -j 2``, with the planted fault,
+took 16 s of wall time and 0.34 CPU-minutes.
+
 Conversion control
 ------------------
 
