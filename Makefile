@@ -71,7 +71,7 @@ logic-flow: $(FLOW_NETLIST) build/conv_ctrl_gate_tb.vvp
 
 # core.tcl starts from an empty build/layout, so it runs first. Every other
 # block draws in a folder of its own under it and writes its GDS beside the core's.
-LAYOUT_BLOCKS := core
+LAYOUT_BLOCKS := core bias
 
 layout:
 	for block in $(LAYOUT_BLOCKS); do \
@@ -81,6 +81,7 @@ layout:
 layout-png: layout
 	$(PYTHON_EXE) layout/render.py build/layout/gated_ref.gds doc/gated_ref_layout.png
 	$(PYTHON_EXE) layout/render.py build/layout/core.gds doc/core_layout.png --width 1600
+	$(PYTHON_EXE) layout/render.py build/layout/bias.gds doc/bias_layout.png
 
 # The blocks' shortest benches at the crossings, outside CI, each corner in
 # two runs: nominal, then the mismatch rows with their 30 samples. The record is

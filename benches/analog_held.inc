@@ -23,5 +23,4 @@ xctrl_amp vdda 0 vredox ce ce ib_ctrl ctrl_amp
 xbias vdda 0 vredox vwe vdump ib_ctrl ib_int ib_buf vwe vdump bias
 xcore vdda dvdd 0 vwe vdump we out iref ib_int gate_src gate_src_b gate_snk gate_snk_b
 + strobe strobe_b int_rst int_rst_b comp core
-xc_ib_buf ib_buf 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 

@@ -10,7 +10,7 @@ xcore_n2a pbias nbias degen vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 as=1.16 ad=
 xcore_n2b pbias nbias degen vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xcore_n2c pbias nbias degen vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xcore_n2d pbias nbias degen vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xcore_r degen vss vss sky130_fd_pr__res_high_po w=1 l=215 ; about 68 kohm for 1 uA
+xcore_r degen vss vss sky130_fd_pr__res_high_po_0p35 l=69.5 ; 1 uA at tt, drawn as two 34.75 um bars
 
 * START-UP
 xstart_pull1 start_a nbias vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; four long devices in series keep the pull-up weak
@@ -44,12 +44,12 @@ xwe_drive_a we_drive we_stage1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=10 as=
 xwe_drive_b we_drive we_stage1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=10 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xwe_source_a we_drive we_pbias vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; driver plus divider, 2 uA
 xwe_source_b we_drive we_pbias vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xwe_rz we_stage1 we_zero vss sky130_fd_pr__res_high_po w=1 l=300 ; moves the right-half-plane zero to the left
+xwe_rz we_stage1 we_zero vss sky130_fd_pr__res_high_po_0p35 l=97.36 ; moves the right-half-plane zero to the left, 98 kohm as four 24.34 um bars
 xwe_cc we_zero we_drive sky130_fd_pr__cap_mim_m3_1 w=25 l=25 ; Miller capacitor, bottom plate on the output
 
 * VWE GAIN OF TWO
-xwe_rtop vwe we_fb vss sky130_fd_pr__res_high_po w=0.5 l=1500 ; equal pair, 1 uA from 2 V
-xwe_rbottom we_fb vss vss sky130_fd_pr__res_high_po w=0.5 l=1500
+xwe_rtop vwe we_fb vss sky130_fd_pr__res_high_po_0p35 l=1006 ; equal pair, 1 uA from 2 V, each thirty 33.53 um bars interleaved
+xwe_rbottom we_fb vss vss sky130_fd_pr__res_high_po_0p35 l=1006
 xwe_cff we_fb vwe sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; matches the input-pair gate capacitance on we_fb
 
 * DUMP FOLLOWER INPUT STAGE
@@ -66,29 +66,20 @@ xdump_drive_c vdump dump_stage1 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 a
 xdump_drive_d vdump dump_stage1 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xdump_sink_a vdump ib_buf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; 2 uA covers a 600 nA inflow
 xdump_sink_b vdump ib_buf vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xdump_rz dump_stage1 dump_zero vss sky130_fd_pr__res_high_po w=1 l=1500 ; first-stage gain above the zero, sets the crossover
+xdump_rz dump_stage1 dump_zero vss sky130_fd_pr__res_high_po_0p35 l=489.16 ; first-stage gain above the zero, sets the crossover, 488 kohm as fourteen 34.94 um bars
 xdump_cz dump_zero vdda sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; zero well below the crossover
-xdump_decap_a vdump vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 ; 20 pF in all holds each clock step to about 1 mV
-xdump_decap_b vdump vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdump_decap_c vdump vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdump_decap_d vdump vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xdump_decap_1 vdump vss sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 ; 20 pF in all holds each clock step to about 1 mV, in units the generator can draw
+xdump_decap_2 vdump vss sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
+xdump_decap_3 vdump vss sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
+xdump_decap_4 vdump vss sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
+xdump_decap_5 vdump vss sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
+xdump_decap_6 vdump vss sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
+xdump_decap_7 vdump vss sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
+xdump_decap_8 vdump vss sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
+xdump_decap_9 vdump vss sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
+xdump_decap_10 vdump vss sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
+xdump_decap_11 vdump vss sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
+xdump_decap_12 vdump vss sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
+xc_ib_buf ib_buf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 200 fF on the buffers' bias line
 
-* WIRE LOADS
-cw_pbias pbias vss 5f
-cw_nbias nbias vss 5f
-cw_degen degen vss 2f
-cw_start_a start_a vss 1f
-cw_start_b start_b vss 1f
-cw_start_c start_c vss 1f
-cw_kick kick vss 1f
-cw_we_pbias we_pbias vss 4f
-cw_we_tail we_tail vss 3f
-cw_we_mirror we_mirror vss 3f
-cw_we_stage1 we_stage1 vss 3f
-cw_we_zero we_zero vss 2f
-cw_we_fb we_fb vss 3f
-cw_dump_tail dump_tail vss 2f
-cw_dump_mirror dump_mirror vss 2f
-cw_dump_stage1 dump_stage1 vss 3f
-cw_dump_zero dump_zero vss 2f
 .ends

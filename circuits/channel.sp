@@ -5,7 +5,6 @@ xctrl_amp vdda vss vredox re ce ib_ctrl ctrl_amp
 xbias vdda vss vredox vwe vdump ib_ctrl ib_int ib_buf vwe vdump bias
 xcore vdda dvdd vss vwe vdump we int_out iref ib_int gate_src gate_src_b gate_snk gate_snk_b
 + strobe strobe_b int_rst int_rst_b comp core
-xc_ib_buf ib_buf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 200 fF on the buffers' bias line
 
 * COMPARATOR TO LOGIC
 xbuf_comp comp vss vss dvdd dvdd comp_buf sky130_fd_sc_hd__buf_2

@@ -308,6 +308,31 @@ Core layout
   overlap capacitance across every MIM on top of the device, about 4.5 % on
   the 10 pF. It is the kit's extraction, so we keep it.
 
+Bias layout
+-----------
+
+- **Resistors sized on the wrong models.** The fixed-width bars were first
+  sized with an .op on the kit's ngspice library, which gave the generic
+  resistors' values at 884.7 um (divider) and 61 um (``xcore_r``). signoff
+  simulates the kit's combined models, where a 0p35 bar reads about 12 %
+  lower, and ``bias_startup`` gave 1.18 uA instead of 0.99 uA. The lengths
+  now come from an .op on the combined models at each resistor's own voltage
+  (1 V across a divider half, none across the zero resistors), and
+  ``xcore_r`` from ``bias_startup`` itself (69.5 um, 0.994 uA at tt).
+- **Decoupling units.** The MIM generator draws at most 30 um a side, so the
+  four 50 um units could not be drawn. The 20 pF is twelve 28.8 um units in
+  two rows over the PMOS row.
+- **Resistor bodies in noise_b_cell.** In the combined models each
+  fixed-width bar wraps the generic device at its width as ``x0``, so a
+  body is now ``xbias.xwe_rtop.x0.rbody``. ``noise_b_cell`` still names
+  ``xbias.xwe_rtop.rbody`` and stops with "no such device". It is open until
+  the bench takes the extra level. ``noise_b`` reads 1.98 pA rms (1.96 pA
+  before).
+
+The whole ``signoff run signoff/bias.toml`` (DRC, LVS, extraction, the phase
+margin at three corners and the planted fault) took 0.86 CPU-minutes
+and 32 s of wall time with ``-j 2``.
+
 Conversion control
 ------------------
 
