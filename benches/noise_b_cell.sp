@@ -21,15 +21,18 @@ iinput 0 we dc {cell*50n} ac 1
 * S_v = Kf * V^2 / (W * L * f) for each body and take its transfer to the
 * output from its thermal noise, S_out = th^2 * Kf * R * I^2 / (4kT * W * L * f).
 * weight holds R * I^2 / (4kT * W * L) of each body, W and L in m. The bias
-* block's bodies are summed. The core's are left out: the extraction splits
-* them into bars under other names, and on the schematic their share was
-* below 0.001 % of the sum, the vwe divider holding the rest.
+* block's bodies are summed. The core's are left out: on the schematic their
+* share was below 0.001 % of the sum, the vwe divider holding the rest. The
+* drawn bias splits its resistors into bars under extraction names, which
+* benches/poly_bodies.py finds in the netlist by the nets they join.
+shell python3 $ROOT/benches/poly_bodies.py cells.spice bodies.sp
+source bodies.sp
 op
 set bias_plot = $curplot
 let boltzmann = 1.380649e-23
-let weight = vector(5)*0
+let weight = vector($body_count)*0
 let index = 0
-foreach body xbias.xwe_rtop xbias.xwe_rbottom xbias.xcore_r xbias.xwe_rz xbias.xdump_rz
+foreach body $bodies
   set resistance = @r.{$body}.rbody[resistance]
   set current = @r.{$body}.rbody[i]
   set width = @r.{$body}.rbody[w]
@@ -52,11 +55,11 @@ foreach cell_value 1 0
   let flicker = 0*frequency
   let divider = 0*frequency
   let index = 0
-  foreach body xbias.xwe_rtop xbias.xwe_rbottom xbias.xcore_r xbias.xwe_rz xbias.xdump_rz
+  foreach body $bodies
     set thermal = onoise_r.{$body}.rbody_thermal
     let share = ($thermal)^2*{$bias_plot}.weight[index]/frequency
     let flicker = flicker + share
-    if index < 2
+    if index < $divider_bodies
       let divider = divider + share
     end
     let index = index + 1
