@@ -6,7 +6,9 @@ import sys
 
 # ROWS SHOWN
 # row name, words, netlist the bench simulates
-EXTRACTED = "extracted core"
+EXTRACTED = "extracted blocks"
+AMPLIFIER = "extracted control amplifier"
+BIAS = "extracted bias"
 SCHEMATIC = "schematic"
 MODEL = "model"
 LOGIC = "RTL"
@@ -22,24 +24,26 @@ ROWS = [
     ("inl_a", "Range A INL over +-500 nA", MODEL),
     ("zero_error_b", "Zero-input error, range B, 70 C, before trim", EXTRACTED),
     ("gain_error_b", "Range B gain error before trim", EXTRACTED),
-    ("noise_b", "Input-referred noise, range B, 1 to 100 Hz, 500 pF input (.noise estimate)", SCHEMATIC),
-    ("noise_b_cell", "The same with the cell returned through the control amplifier", SCHEMATIC),
+    ("noise_b", "Input-referred noise, range B, 1 to 100 Hz, 500 pF input (.noise estimate)", EXTRACTED),
+    ("noise_b_cell", "The same with the cell returned through the control amplifier", EXTRACTED),
     ("model_agreement_pos400", "Model minus transistor count at +400 nA", MODEL),
     ("model_agreement_neg400", "Model minus transistor count at -400 nA", MODEL),
     ("Electrode", None, None),
-    ("ctrl_offset", "Control-amplifier offset, mean +-3 sigma", SCHEMATIC),
-    ("cell_potential_mismatch", "Cell potential against vredox, mean +-3 sigma", SCHEMATIC),
-    ("ctrl_phase_margin", "Control-amplifier phase margin into the Randles cell", SCHEMATIC),
+    ("ctrl_offset", "Control-amplifier offset, mean +-3 sigma", AMPLIFIER),
+    ("cell_potential_mismatch", "Cell potential against vredox, mean +-3 sigma", EXTRACTED),
+    ("ctrl_phase_margin", "Control-amplifier phase margin into the Randles cell", AMPLIFIER),
     ("int_phase_margin", "Integrator phase margin, converting and in reset", SCHEMATIC),
     ("we_kick_pos400", "Largest excursion of we from its period mean at +400 nA", EXTRACTED),
     ("we_kick_neg400", "Largest excursion of we from its period mean at -400 nA", EXTRACTED),
-    ("supply_rejection_we", "Current at we for 1 mV of 50 Hz on vdda", SCHEMATIC),
+    ("supply_rejection_we", "Current at we for 1 mV of 50 Hz on vdda", EXTRACTED),
     ("startup_discharged_cell", "Double layer at the first bit_valid after power-up", EXTRACTED),
     ("Blocks", None, None),
     ("copy_match_random", "Source against sink copy, mean +-3 sigma", SCHEMATIC),
     ("comparator_threshold", "Comparator threshold against the reset level, mean +-3 sigma", SCHEMATIC),
     ("comparator_decision_time", "Comparator delay at 0.2 mV", SCHEMATIC),
-    ("bias_startup", "Bias start-up after the supply ramp", SCHEMATIC),
+    ("bias_startup", "Bias start-up after the supply ramp", BIAS),
+    ("vwe_phase_margin", "vwe amplifier phase margin", BIAS),
+    ("vdump_phase_margin", "vdump follower phase margin", BIAS),
     ("Power and logic", None, None),
     ("analog_power", "Analog power at 3.3 V, bench references excluded", EXTRACTED),
     ("logic_power", "Logic power from dvdd while converting", ROUTED),

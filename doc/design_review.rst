@@ -27,8 +27,8 @@ table.
        400 nA, and the double layer released about 5 pC into the count.
      - serious
      - ``vdump`` is a separate follower and ``vwe`` drives gates alone.
-     - ``loop_pos400``, ``loop_neg400`` (every corner), which also print
-       ``we_drift_mv``; ``vdump_loop``
+     - the model bench's +-400 nA transistor loops (every corner), whose
+       bitstream rows read the double layer's release; ``vdump_loop``
    * - R2
      - The electrode potential was vdda/2 minus 1.0 V, so 1 mV of 50 Hz
        supply ripple put 79 pA on the input.
@@ -135,7 +135,7 @@ table.
      - serious
      - Bench sources of +200, +350 and -450 nA, so that the faradaic current
        is +250, +400 and -400 nA; the benches measure and print it.
-     - ``loop_pos250``, ``loop_pos400``, ``loop_neg400``
+     - ``loop_pos250`` and the model bench's +-400 nA transistor loops
    * - C5
      - ``zero_b`` counted leakage over the settling wait as well as over the
        32 periods.
@@ -260,3 +260,97 @@ Review of the first cut
        of the ``signoff sim`` run folder, commit 9726a16).
      - ``zero_b``; ``tests/test_measure.py`` (a charge held only while
        strobed must cancel)
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+The plan to draw the rest of the channel, add two ranges and take overload
+from the integrator was reviewed from the clean-clone CI run of commit
+0b78bf8 and by reading the netlists, RTL, benches and configurations (cases
+R27 to R35). The drawn control amplifier and bias came first, with the cost of
+verification; ranges C and D, the overload window and the new reference input
+are not built yet and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R27
+     - The overload counter clips full scale. A first-order loop at a duty p
+       of ones makes runs of about p/(1 - p) equal bits, so 12 in range B
+       trip near 15.5 nA and 32 in range A near 563 nA, while the datasheet
+       gave range B's DC input as +-18.75 nA.
+     - serious
+     - The datasheet and README give the input range that the counter
+       leaves, from the model's records. The counter is replaced by a window
+       on the integrator output (not built yet).
+     - *Model records*, section on the counter's input range
+       (``make model-records``); ``tests/test_model.py`` (run lengths);
+       pending ``overload_window``
+   * - R28
+     - Dropping ``loop_pos400`` and ``loop_neg400`` while the locked rows
+       read them leaves both rows with no bench.
+     - serious
+     - The locked rows now read the model bench's transistor loops, which run
+       the loop deck with the same sources at every corner, and the project's
+       copy of the lock changed with the benches. The kick rows read the same
+       loops.
+     - ``signoff lock``; rows ``bitstream_pos400``, ``bitstream_neg400``,
+       ``we_kick_pos400``, ``we_kick_neg400`` at every corner
+   * - R29
+     - A clock held in the event domain halves a run's time points, but it
+       is no real clock edge and Icarus reported time reversal.
+     - serious
+     - The clock stays analog. The cost of each time point came down
+       instead: the drawn blocks are simulated without their shorted dummies.
+     - CPU-minutes by bench in the design notes; pending ``ci_time`` and
+       ``loop_run_time`` where still unmet
+   * - R30
+     - The ``iref`` pin is the gate of every NMOS cascode, so it cannot come
+       down to 1 V without putting the stacks in triode.
+     - serious
+     - A plain NMOS diode as the pin and a wide-swing cascoded PMOS mirror
+       inside ``gated_ref`` (not built yet).
+     - pending ``copy_mirror_feed``
+   * - R31
+     - With an overload window, range B with the cell alone needs 128 to
+       134 us to trip, but the overload benches stop 60 periods after the
+       first ``bit_valid``.
+     - serious
+     - Stop times from the feedback capacitor, the window and the net
+       current, with the window (not built yet).
+     - pending ``overload_window``
+   * - R32
+     - ``vwe_loop`` and ``vdump_loop`` open their loops inside ``bias``, and
+       a flat extraction joins those nets.
+     - serious
+     - The drawn ``bias`` brings ``we_drive`` and ``dump_sense`` out as
+       pins, joined in ``circuits/channel.sp``.
+     - ``vwe_loop`` and ``vdump_loop`` on the extracted bias in
+       ``signoff/channel.toml``; row ``vdump_phase_margin`` of
+       ``signoff/bias.toml``
+   * - R33
+     - The plan matched the control amplifier's floating pair and left out
+       the stage's bias pair, on which its offset rests.
+     - minor
+     - The input pair, the mirror load and ``Xfloatsrc`` with ``Xbalance``
+       are each an ABBA row of half-width units between dummies.
+     - ``ctrl_offset`` (30 samples) on the extracted control amplifier
+   * - R34
+     - Two window comparators add inputs on ``int_out`` and latch clocks on
+       ``strobe_hv`` while the kick rows stand near their limit.
+     - minor
+     - The kick, decision-time and reset rows run again with the window in
+       place (not built yet).
+     - pending ``overload_window``
+   * - R35
+     - ``overload`` stays high until ``rst_n``, so after a range change the
+       flag can be stale.
+     - minor
+     - The flag clears at reset and at a range change (not built yet).
+     - pending ``overload_window``
