@@ -74,8 +74,11 @@ logic-flow: $(FLOW_NETLIST) build/conv_ctrl_gate_tb.vvp
 LAYOUT_BLOCKS := core ctrl_amp bias
 
 layout:
+	mkdir -p build
 	for block in $(LAYOUT_BLOCKS); do \
-	  $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$$block.tcl </dev/null || exit 1; \
+	  $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$$block.tcl </dev/null > build/layout_$$block.log 2>&1 \
+	    || { tail -20 build/layout_$$block.log; exit 1; }; \
+	  grep '^DRC .*errors' build/layout_$$block.log; \
 	done
 
 # Each drawn block is simulated from signoff's extraction with the shorted

@@ -142,10 +142,11 @@ Electrical characteristics
 --------------------------
 
 Each figure comes from the bench named in ``signoff/channel.toml`` for its
-row, at the corners given, on the netlist given: the drawn core extracted
-with its capacitance inside the channel, a block's schematic, the
-errors-and-noise model with its parameters from block runs at the same
-corner, or the routed logic. Mismatch rows give the mean ±3 sigma over 30
+row, at the corners given, on the netlist given: the drawn blocks (core,
+control amplifier and bias) extracted with their capacitance, one of them
+alone, a block's schematic, the errors-and-noise model with its parameters
+from block runs at the same corner, or the routed logic. The extracted
+blocks are simulated without their shorted dummy transistors. Mismatch rows give the mean ±3 sigma over 30
 fixed-seed samples at tt, and their typical column is empty. Noise figures
 are estimates from ``.noise``, since ngspice has no periodic noise analysis.
 
@@ -192,6 +193,20 @@ Layout
    The drawn core: integrator, comparator, gated reference and level
    shifters, 480 by 115 um.
 
+.. figure:: ctrl_amp_layout.png
+
+   The control amplifier, 125 by 68.6 um.
+
+.. figure:: bias_layout.png
+
+   The bias, 283.7 by 163 um, with the 20 pF decoupling of ``vdump`` in
+   twelve MIM units.
+
 The copy stacks are common-centroid arrays with dummies inside one guard ring
 each, and the input pairs of the integrator and comparator are interdigitated
-or crossed with dummies. ``make layout`` draws it from ``layout/core.tcl``.
+or crossed with dummies. The control amplifier's input pair, mirror load and
+class-AB bias pair are each an ABBA row of half-width units between dummies,
+and the bias's divider resistors are interleaved bars with a dummy at each
+end. ``make layout`` draws the three blocks from ``layout/core.tcl``,
+``layout/ctrl_amp.tcl`` and ``layout/bias.tcl``. Their pins lie on the
+blocks' edges.

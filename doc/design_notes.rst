@@ -276,6 +276,14 @@ Noise
   heavily doped polysilicon thin film resistors", abstract). At 1.45e-3 the
   divider adds about 0.17 pA rms, which takes ``noise_b`` from 1.96 to about
   1.97 pA. The figure rests on the assumed film thickness and doping.
+- **Divider flicker once drawn.** The drawn divider is 30 bars of 0.35 um
+  poly a side, 352 um^2 against 750 um^2 before, so the flicker that would
+  take ``noise_b`` to 5 pA falls to K_f = 6.9e-20 m^2 (``noise_b_cell`` at tt
+  on the extracted bias, figure ``flicker_kf_limit``), and at the published
+  value above the divider's share scales to about 0.25 pA rms. The
+  extraction names the bars by number, so the bench finds them by the nets
+  they join (``benches/poly_bodies.py``) and takes the list through a file
+  that ngspice sources as a script.
 - **Charge-transfer resistor in .noise.** The 20 Mohm draws 50 nA at 1 V,
   which drove the integrator past its rail through the 100 Mohm DC path in
   ``noise_b_cell``. The bench's noiseless input source now supplies it.
@@ -501,6 +509,56 @@ Overload
 
 Benches
 -------
+
+The cost entries below compare hand reruns of one run folder of
+``loop_pos250`` at tt (``signoff sim``, commit 690a7b2, the core extracted),
+stopped 40 periods after the first ``bit_valid``: 107 us, the whole hold and
+40 counted periods. Each pair ran side by side on two pinned cores, since the
+same run took 10 % more or less CPU time as the machine's load changed.
+
+- **The +-400 nA loops ran twice.** The model bench's transistor loops and
+  the benches ``loop_pos400`` and ``loop_neg400`` simulated the same deck with
+  the same sources at every corner, and gave the same counts in the
+  clean-clone CI run of commit 0b78bf8. The locked bitstream rows and the kick
+  rows now read the model bench's loops, and the two benches are gone, which
+  saves six runs of about 9 CPU-minutes.
+- **Shorted dummies.** The extracted core held 44 dummy transistors with all
+  four terminals on one rail. They carry no current and no charge, but the
+  simulator evaluates each at every iteration, with the kit's body resistor
+  network. ``make simulated`` now copies signoff's extraction of each drawn
+  block without them (``layout/simulated.py``), and the channel's
+  configuration simulates that copy, which signoff matches against the
+  schematic. The 107 us run took 79,057 time points and 212.4 CPU-seconds with
+  them and 79,053 and 171.5 without (-19 %), with the same 40 bits, a 3.6666 mV
+  kick in both and ``int_out`` within 0.4 uV at the end. With the control
+  amplifier and the bias drawn too (58 dummies), the same run took 226.0
+  CPU-seconds with the dummies and 188.2 without (-17 %, a later pair of the
+  current tree's deck). The blocks' own configurations keep signoff's
+  extraction.
+- **Smaller logic drivers, rejected.** ``buf_1`` and ``inv_1`` in place of
+  ``buf_2`` and ``inv_2`` on the eight control lines took 18 transistors of
+  the kit's 1.8 V models out, each about 1.7 times the cost of a 5 V device:
+  78,292 points and 10 % less CPU time (not pinned), the same bits and a
+  3.6600 mV kick. But ``ls_switch`` at tt read a window error of 0.173 ns
+  against 0.058 ns, since the two cells' delays differ more, so the drivers
+  stay.
+- **Looser relative tolerance, rejected.** ``reltol=2e-3`` in the channel
+  benches gave 74,955 points and about 18 % less CPU time (not pinned), the
+  same bits and a 3.6661 mV kick. It loosens every row's Newton and
+  truncation tolerances, and the charge benches need 1e-5, so it was not
+  taken.
+- **Truncation tolerance.** ``trtol=14`` gave the same 79,053 points and the
+  same waveform. The steps are set by the clock's breakpoints, not by the
+  truncation error, which the loop run's step pattern shows: after each
+  corner of the pulse the step restarts near 0.5 ns and doubles, nine points
+  a half period.
+- **Review benches' lengths.** ``overload_b`` trips 11 us after the first
+  ``bit_valid`` at tt, its worst excursion of ``we`` (3.84 mV) falls within
+  5 us of the trip, and the reset's second step about 25 us later moves
+  ``we`` by less than 0.8 mV. The stop at 60 periods after the first
+  ``bit_valid`` was kept, since that second step's time varies over the
+  corners and the overload window will change these benches. The other
+  review benches stop within two periods of their last reading.
 
 - **CPU time by bench.** From the clean-clone CI run of commit 01de0e6 on
   8 cores, each run's time from its deck to its log, channel benches on the

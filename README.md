@@ -88,7 +88,9 @@ That `.ci/run` took 36.0 minutes on 8 cores and 260 CPU-minutes, and the clean-c
 
 ## Layout
 
-The core (integrator, comparator, gated reference and level shifters) is drawn by `layout/core.tcl` from the kit's device generators, one block a file in `layout/`. `make layout` writes it under `build/layout/`, and `make layout-png` renders `doc/core_layout.png`. The core is 480 by 115 um. The copy stacks are common-centroid arrays with dummies inside one guard ring each, and the input pairs of the integrator and comparator are interdigitated or crossed with dummies. `signoff/core.toml` judges DRC, LVS and extraction of every drawn cell, with one row on the extracted core, and every channel bench in `signoff/channel.toml` simulates the extracted core.
+Three blocks are drawn from the kit's device generators by short Magic Tcl scripts, one block a file in `layout/`: the core (integrator, comparator, gated reference and level shifters, `layout/core.tcl`, 480 by 115 um), the control amplifier (`layout/ctrl_amp.tcl`, 125 by 68.6 um) and the bias (`layout/bias.tcl`, 283.7 by 163 um). `make layout` writes them under `build/layout/`, and `make layout-png` renders `doc/core_layout.png`, `doc/ctrl_amp_layout.png` and `doc/bias_layout.png`. The copy stacks are common-centroid arrays with dummies inside one guard ring each, and the input pairs of the integrator and comparator are interdigitated or crossed with dummies. The control amplifier's input pair, mirror load and class-AB bias pair are ABBA rows of half-width units between dummies, and the bias holds its beta-multiplier pair and mirror, both amplifier pairs and its interleaved divider bars the same way, with the 20 pF on `vdump` as twelve MIM units. The bias brings out `we_drive` and `dump_sense`, which `circuits/channel.sp` joins to `vwe` and `vdump`, so that `vwe_loop` and `vdump_loop` open their loops on the extracted block. Pins lie on the blocks' edges.
+
+`signoff/core.toml`, `signoff/ctrl_amp.toml` and `signoff/bias.toml` judge DRC, LVS and extraction of each drawn block with one row on it alone at the three corners (the core's copy match, the control amplifier's phase margin into the Randles cell, the `vdump` follower's phase margin), and a planted layout fault each. `make simulated` copies signoff's extraction of each block without its shorted dummy transistors, which carry no current but cost simulation time, and every bench in `signoff/channel.toml` that places a drawn block simulates that copy, which signoff matches against the schematic.
 
 ## Logic flow
 
@@ -108,7 +110,7 @@ The datasheet is `doc/datasheet.rst`. `make plots` draws its curves (`doc/plots.
 
 The project needs the `signoff` command, which is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off. It also needs ngspice with XSPICE d_cosim, Icarus Verilog, Magic with the kit's rules, Yosys, OpenROAD and OpenSTA with the OpenROAD flow scripts at `$FLOW_HOME`, GNU make and Python 3 with pytest, NumPy and SciPy, which `.ci/run` installs or checks. `make plots` also needs matplotlib, which CI does not use.
 
-- `make demo` runs the channel at +250 nA in range A at the typical corner and prints the bitstream current and its error.
+- `make demo` draws and extracts the blocks, then runs the channel at +250 nA in range A at the typical corner and prints the bitstream current and its error (about 10 minutes of one core).
 - `make crossings` runs each block's shortest bench at four crossings of process, supply, temperature and passives that no signed-off corner covers, outside CI, and rewrites `doc/crossings.rst`.
 - `make flow` runs the conversion control through the OpenROAD flow, and `make logic-flow` prints its slacks, violations and the routed netlist's testbench failures.
 - `make model-records`, `make plots` and `make characteristics` rebuild the model's records and the datasheet's curves and table, outside CI, from the runs that the last `make test` left under `build/signoff/channel/spec` (`SPEC_RUNS`), and name that run in what they write (`RUN`, which must be given).
