@@ -151,8 +151,12 @@ unit:
 demo: rtl simulated
 	$(SIGNOFF) sim signoff/channel.toml loop_pos250 --corner tt
 
+# signoff runs at most six simulations at once. On eight cores a run took
+# 1.17 times its CPU time alone with six running and 1.69 times with eight.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$((n < 6 ? n : 6)))
+
 signoff: rtl gate simulated
-	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(SIGNOFF_JOBS) || exit 1; done
 
 test: rtl gate unit signoff
 	@echo "Pending rows (signoff/pending):"

@@ -384,10 +384,10 @@ Bias layout
   two rows over the PMOS row.
 - **Resistor bodies in noise_b_cell.** In the combined models each
   fixed-width bar wraps the generic device at its width as ``x0``, so a
-  body is now ``xbias.xwe_rtop.x0.rbody``. ``noise_b_cell`` still names
-  ``xbias.xwe_rtop.rbody`` and stops with "no such device". It is open until
-  the bench takes the extra level. ``noise_b`` reads 1.98 pA rms (1.96 pA
-  before).
+  body became ``xbias.xwe_rtop.x0.rbody`` on the schematic, and the
+  extraction names each bar by number. ``noise_b_cell`` stopped with "no
+  such device" until it took its list of bodies from the netlist (see
+  Noise). ``noise_b`` reads 1.98 pA rms (1.96 pA before).
 
 The whole ``signoff run signoff/bias.toml`` (DRC, LVS, extraction, the phase
 margin at three corners and the planted fault) took 0.86 CPU-minutes
@@ -396,6 +396,16 @@ and 32 s of wall time with ``-j 2``.
 Conversion control
 ------------------
 
+- **Strobes during the hold.** The comparator was strobed in every period,
+  also during the 64-period hold, whose decisions are never taken. Each
+  strobe kicks the latch beside the electrode, and in a channel run the two
+  periods around a strobe took 183 of the 723 time points of a hold
+  microsecond. The strobe is now held low while the integrator is in reset,
+  and the first one falls at count 31 of the period after release, as the
+  first ``bit_valid`` needs. The logic bench fails on a strobe during a
+  reset and counts a hold in clocks. The routed netlist's setup slack went
+  from 10.08 to 9.81 ns and its hold slack from 0.16 to 0.11 ns
+  (``make logic-flow``), with no violation and no gate-level failure.
 - **Gates opened as an overload began.** The 64th equal bit opened the gate
   in the same clock that started the integrator reset. That bit is no longer
   emitted, and the testbench checks that no gate is open during a reset.

@@ -14,7 +14,9 @@ from loop_post import COLUMNS  # noqa: E402
 from model import blocks, loop  # noqa: E402
 
 LIBRARY = ("core", "ctrl_amp", "bias")
-JOBS = 2
+# One simulator at a time: signoff gives each of its workers a core, and the
+# bench's runs side by side put more simulators than cores on the machine.
+JOBS = 1
 CYCLES = 256
 # The range A loops behind the bitstream, kick and agreement rows. The bench
 # source runs beside the 50 nA that the 20 Mohm draws at 1 V.

@@ -130,8 +130,11 @@ module conv_ctrl #(
     end
 
   // COMPARATOR STROBE
+  // No strobe while the integrator is held in reset, whose decisions are
+  // never taken. The latch then stays quiet beside the electrode for the
+  // whole hold, and the first strobe falls in the period after release.
   always_ff @(posedge clk or negedge reset_done)
     if (!reset_done) strobe <= 1'b0;
-    else strobe <= (count == 5'd30);
+    else strobe <= (count == 5'd30) && !int_rst;
 
 endmodule

@@ -56,11 +56,12 @@ module conv_ctrl_tb;
     end
     clocks_since_strobe++;
     strobe_before = strobe;
-    if (!rst_n) strobe_seen = 1'b0;
+    if (!rst_n || int_rst) strobe_seen = 1'b0;
 
     if (gate_src && gate_snk) fail("both copies gated");
     if (int_rst && (gate_src || gate_snk)) fail("gate open during integrator reset");
     if (int_rst && bit_valid) fail("bit_valid during integrator reset");
+    if (int_rst && strobe) fail("strobe during integrator reset");
     if (bit_valid && strobe) fail("bit_valid in the strobe clock");
 
     if (bit_valid) begin
@@ -125,15 +126,18 @@ module conv_ctrl_tb;
       fail($sformatf("%s: %0.3f nA converted as %0.3f nA", name, current_na, estimate));
   endtask
 
-  // A hold period ends in its strobe clock (count 31). Sampling at falling
-  // edges only keeps clear of the gate netlist's clock-to-output delays.
+  // The hold is counted in clocks, since the comparator is not strobed during
+  // it; a hold after reset also holds while the reset synchroniser releases.
+  // Sampling at falling edges only keeps clear of the gate netlist's
+  // clock-to-output delays.
   task automatic count_hold(output int periods);
-    periods = 0;
+    int clocks = 0;
     do @(negedge clk); while (!int_rst);
     while (int_rst) begin
-      if (strobe) periods++;
+      clocks++;
       @(negedge clk);
     end
+    periods = clocks / 32;
   endtask
 
   // SEQUENCE

@@ -27,7 +27,7 @@ The bitstream estimate after N loop periods is I = 600 nA · (2·N1/N − 1) · 
 | `bias` | `circuits/bias.sp` | Beta-multiplier reference with start-up, gain-of-two `vwe` amplifier with equal poly resistors, `vdump` follower with 20 pF decoupling |
 | `core` | `circuits/core.sp` | Integrator, comparator, gated reference and level shifters |
 | `channel` | `circuits/channel.sp` | The analog blocks with the conversion control in d_cosim and kit cells at the logic boundary |
-| `conv_ctrl` | `rtl/conv_ctrl.sv` | Loop counter, gate windows, strobe, 64-period integrator reset, overload after 32 equal bits in range A and 12 in range B |
+| `conv_ctrl` | `rtl/conv_ctrl.sv` | Loop counter, gate windows, strobe (none while the integrator is held in reset), 64-period integrator reset, overload after 32 equal bits in range A and 12 in range B |
 
 The conversion control and its testbench are in `rtl/` and `tb/`. The benches are plain ngspice decks in `benches/`, with post-scripts for the loop and zero-input measurements in `benches/measure.py`. The design review is in `doc/design_review.rst` and the failures met on the way are in `doc/design_notes.rst`.
 
