@@ -78,7 +78,7 @@ layout:
 	for block in $(LAYOUT_BLOCKS); do \
 	  $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$$block.tcl </dev/null > build/layout_$$block.log 2>&1 \
 	    || { tail -20 build/layout_$$block.log; exit 1; }; \
-	  grep '^DRC .*errors' build/layout_$$block.log; \
+	  grep '^DRC .*errors' build/layout_$$block.log || { echo "layout/$$block.tcl printed no DRC count"; exit 1; }; \
 	done
 
 # Each drawn block is simulated from signoff's extraction with the shorted
@@ -131,13 +131,13 @@ model-records:
 	$(NAMED_RUN)
 	rm -rf $(RECORDS) && mkdir -p $(RECORDS)
 	$(PYTHON) model/records.py $(SPEC_RUNS)/model/tt_loops_0/parameters.txt \
-	  --source "the model bench's block run at tt on the extracted core in $(RUN)" --tables $(RECORDS) > $(RECORDS)/model_records.rst
+	  --source "the model bench's block run at tt on the extracted blocks in $(RUN)" --tables $(RECORDS) > $(RECORDS)/model_records.rst
 	mv $(RECORDS)/model_records.rst doc/model_records.rst
 
 plots: model-records layout-png
 	$(NAMED_RUN)
 	$(PYTHON) doc/plots.py --loop $(SPEC_RUNS)/loop_pos250/tt/loop.txt \
-	  --loop-source "extracted core, tt, $(RUN)" --tables $(RECORDS) --model-source "tt, $(RUN)"
+	  --loop-source "extracted blocks, tt, $(RUN)" --tables $(RECORDS) --model-source "tt, $(RUN)"
 
 characteristics:
 	$(NAMED_RUN)
@@ -151,9 +151,10 @@ unit:
 demo: rtl simulated
 	$(SIGNOFF) sim signoff/channel.toml loop_pos250 --corner tt
 
-# signoff runs at most six simulations at once. On eight cores a run took
-# 1.17 times its CPU time alone with six running and 1.69 times with eight.
-SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$((n < 6 ? n : 6)))
+# signoff runs at most seven simulations at once. On eight cores a run took
+# 1.17 times its CPU time alone with six or seven running and 1.69 times with
+# eight.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$((n < 7 ? n : 7)))
 
 signoff: rtl gate simulated
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(SIGNOFF_JOBS) || exit 1; done

@@ -2,9 +2,11 @@ Crossings
 =========
 
 Written by ``crossings/record.py`` from the logs of ``make crossings``; do not
-edit by hand. Each block's shortest bench ran on the schematic at four
-crossings that no signed-off corner covers, the mismatch rows with their
-thirty samples. The runs were made at commit 18a5181.
+edit by hand. Each block's shortest bench ran at four crossings that no
+signed-off corner covers, the mismatch rows with their thirty samples, on
+the netlists that signoff/channel.toml gives: the extracted control
+amplifier, bias and core where a bench places them, and the schematics of
+the core's parts. The runs were made at commit 3b0ffc3-dirty.
 
 .. list-table::
    :header-rows: 1
@@ -17,11 +19,11 @@ thirty samples. The runs were made at commit 18a5181.
    * - ss_cold_high_supply
      - ``noise_b``
      - met
-     - 2.00735 pA rms (at most 5) at ss_cold_high_supply
+     - 2.00556 pA rms (at most 5) at ss_cold_high_supply
    * - ss_cold_high_supply
      - ``ctrl_phase_margin``
      - met
-     - 72.0937 deg (at least 55) at ss_cold_high_supply
+     - 70.612 deg (at least 55) at ss_cold_high_supply
    * - ss_cold_high_supply
      - ``int_phase_margin``
      - met
@@ -29,19 +31,19 @@ thirty samples. The runs were made at commit 18a5181.
    * - ss_cold_high_supply
      - ``vwe_phase_margin``
      - met
-     - 75.8167 deg (at least 45) at ss_cold_high_supply
+     - 75.938 deg (at least 45) at ss_cold_high_supply
    * - ss_cold_high_supply
      - ``vdump_phase_margin``
      - met
-     - 57.8796 deg (at least 45) at ss_cold_high_supply; 3 values from 57.88 to 58.586
+     - 61.1037 deg (at least 45) at ss_cold_high_supply; 3 values from 61.104 to 62.663
    * - ss_cold_high_supply
      - ``bias_startup``
      - met
-     - 0.2175 us (at most 20) at ss_cold_high_supply
+     - 0.3125 us (at most 20) at ss_cold_high_supply
    * - ss_cold_high_supply
      - ``supply_rejection_we``
      - met
-     - 0.00711555 pA/mV (at most 1) at ss_cold_high_supply
+     - 0.0068822 pA/mV (at most 1) at ss_cold_high_supply
    * - ss_cold_high_supply
      - ``level_shift_window``
      - met
@@ -97,11 +99,11 @@ thirty samples. The runs were made at commit 18a5181.
    * - ff_hot_low_supply
      - ``noise_b``
      - met
-     - 1.94692 pA rms (at most 5) at ff_hot_low_supply
+     - 1.95702 pA rms (at most 5) at ff_hot_low_supply
    * - ff_hot_low_supply
      - ``ctrl_phase_margin``
      - met
-     - 70.7914 deg (at least 55) at ff_hot_low_supply
+     - 69.3688 deg (at least 55) at ff_hot_low_supply
    * - ff_hot_low_supply
      - ``int_phase_margin``
      - met
@@ -109,19 +111,19 @@ thirty samples. The runs were made at commit 18a5181.
    * - ff_hot_low_supply
      - ``vwe_phase_margin``
      - met
-     - 71.6977 deg (at least 45) at ff_hot_low_supply
+     - 70.56 deg (at least 45) at ff_hot_low_supply
    * - ff_hot_low_supply
      - ``vdump_phase_margin``
      - met
-     - 57.3188 deg (at least 45) at ff_hot_low_supply; 3 values from 57.319 to 57.69
+     - 59.7555 deg (at least 45) at ff_hot_low_supply; 3 values from 59.755 to 59.907
    * - ff_hot_low_supply
      - ``bias_startup``
      - met
-     - 0.2525 us (at most 20) at ff_hot_low_supply
+     - 0.2825 us (at most 20) at ff_hot_low_supply
    * - ff_hot_low_supply
      - ``supply_rejection_we``
      - met
-     - 0.0112453 pA/mV (at most 1) at ff_hot_low_supply
+     - 0.011465 pA/mV (at most 1) at ff_hot_low_supply
    * - ff_hot_low_supply
      - ``level_shift_window``
      - met
@@ -177,11 +179,11 @@ thirty samples. The runs were made at commit 18a5181.
    * - ss_passives_low
      - ``noise_b``
      - met
-     - 1.93517 pA rms (at most 5) at ss_passives_low
+     - 1.93357 pA rms (at most 5) at ss_passives_low
    * - ss_passives_low
      - ``ctrl_phase_margin``
      - met
-     - 73.178 deg (at least 55) at ss_passives_low
+     - 71.7451 deg (at least 55) at ss_passives_low
    * - ss_passives_low
      - ``int_phase_margin``
      - met
@@ -189,19 +191,19 @@ thirty samples. The runs were made at commit 18a5181.
    * - ss_passives_low
      - ``vwe_phase_margin``
      - met
-     - 68.2071 deg (at least 45) at ss_passives_low
+     - 67.3204 deg (at least 45) at ss_passives_low
    * - ss_passives_low
      - ``vdump_phase_margin``
      - met
-     - 56.905 deg (at least 45) at ss_passives_low; 3 values from 56.905 to 57.16
+     - 58.7375 deg (at least 45) at ss_passives_low; 3 values from 58.737 to 59.266
    * - ss_passives_low
      - ``bias_startup``
      - met
-     - 0.245712 us (at most 20) at ss_passives_low
+     - 0.3225 us (at most 20) at ss_passives_low
    * - ss_passives_low
      - ``supply_rejection_we``
      - met
-     - 0.00925337 pA/mV (at most 1) at ss_passives_low
+     - 0.00907192 pA/mV (at most 1) at ss_passives_low
    * - ss_passives_low
      - ``level_shift_window``
      - met
@@ -257,11 +259,11 @@ thirty samples. The runs were made at commit 18a5181.
    * - ff_passives_high
      - ``noise_b``
      - met
-     - 2.02726 pA rms (at most 5) at ff_passives_high
+     - 2.03822 pA rms (at most 5) at ff_passives_high
    * - ff_passives_high
      - ``ctrl_phase_margin``
      - met
-     - 69.1952 deg (at least 55) at ff_passives_high
+     - 67.8184 deg (at least 55) at ff_passives_high
    * - ff_passives_high
      - ``int_phase_margin``
      - met
@@ -269,19 +271,19 @@ thirty samples. The runs were made at commit 18a5181.
    * - ff_passives_high
      - ``vwe_phase_margin``
      - met
-     - 80.3625 deg (at least 45) at ff_passives_high
+     - 80.0884 deg (at least 45) at ff_passives_high
    * - ff_passives_high
      - ``vdump_phase_margin``
      - met
-     - 58.4137 deg (at least 45) at ff_passives_high; 3 values from 58.414 to 58.934
+     - 62.4557 deg (at least 45) at ff_passives_high; 3 values from 62.456 to 63.193
    * - ff_passives_high
      - ``bias_startup``
      - met
-     - 0.1825 us (at most 20) at ff_passives_high
+     - 0.2975 us (at most 20) at ff_passives_high
    * - ff_passives_high
      - ``supply_rejection_we``
      - met
-     - 0.00799928 pA/mV (at most 1) at ff_passives_high
+     - 0.00819709 pA/mV (at most 1) at ff_passives_high
    * - ff_passives_high
      - ``level_shift_window``
      - met

@@ -87,9 +87,10 @@ Pins
    * - ``overload``
      - output
      - dvdd levels
-     - raised after 32 equal bits in range A or 12 in range B; the
-       integrator is then held in reset and conversion restarts after the
-       hold
+     - raised after 32 equal bits in range A or 12 in range B, which a DC
+       input above about 94 % of full scale in range A and 82 % in range B
+       makes; the integrator is then held in reset and conversion restarts
+       after the hold
 
 Operating conditions
 --------------------
@@ -128,15 +129,29 @@ Operating conditions
      - 600
      -
      - nA
-   * - Electrode DC current in range B
-     - -18.75
+   * - Electrode DC current in range A, before the overload counter trips
+     - -562
      -
-     - 18.75
+     - 562
+     - nA
+   * - Electrode DC current in range B, before the overload counter trips
+     - -15.37
+     -
+     - 15.45
      - nA
 
 The signed-off corners are tt (3.3 V, 1.8 V, 27 C), ss_cold (ss, 3.0 V,
 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 3.6 V, 1.95 V,
 70 C, low resistors and capacitors).
+
+The overload counter limits the DC input below full scale. A first-order
+loop at a duty p of ones makes runs of about p/(1 - p) equal bits, so the
+counter's 32 equal bits in range A and 12 in range B are reached above the
+currents given, which come from the model's records (*Model records*, from
+the parameters of the block runs at tt in the clean-clone CI run of commit
+3b0ffc3, each input held for 4096 periods). Within them the channel converts
+without an overload. Above them a run of equal bits raises ``overload``, and
+conversion restarts after each 64-period hold.
 
 Electrical characteristics
 --------------------------
@@ -158,9 +173,9 @@ Typical curves
 .. figure:: loop_pos250.png
 
    Integrator output, ``we`` and the bitstream at +250 nA in range A, from
-   the first counted period, on the extracted core at tt, from the
-   ``loop_pos250`` run of the clean-clone CI run of commit 01de0e6
-   (``make plots``).
+   the last hold periods into the counted ones, on the extracted blocks at
+   tt, from the ``loop_pos250`` run of the clean-clone CI run of commit
+   3b0ffc3 (``make plots``).
 
 The integrator output ramps down while the source copy is steered in and up
 while the input current alone flows, and ``we`` moves by a few millivolts at
@@ -171,7 +186,9 @@ each polarity change.
    Range A transfer and its deviation from the line through the end points
    at +-580 nA, from the model with its parameters from the block runs at
    tt of the same CI run.
-   Each point is the mean of the 1 kS/s decimator output over 16 ms.
+   Each point is the mean of the 1 kS/s decimator output over 16 ms. The
+   model has no overload counter; on the channel the counter trips above
+   +-562 nA.
 
 .. figure:: noise_b.png
 

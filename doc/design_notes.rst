@@ -562,28 +562,42 @@ same run took 10 % more or less CPU time as the machine's load changed.
   truncation error, which the loop run's step pattern shows: after each
   corner of the pulse the step restarts near 0.5 ns and doubles, nine points
   a half period.
-- **Review benches' lengths.** ``overload_b`` trips 11 us after the first
-  ``bit_valid`` at tt, its worst excursion of ``we`` (3.84 mV) falls within
-  5 us of the trip, and the reset's second step about 25 us later moves
-  ``we`` by less than 0.8 mV. The stop at 60 periods after the first
-  ``bit_valid`` was kept, since that second step's time varies over the
-  corners and the overload window will change these benches. The other
-  review benches stop within two periods of their last reading.
+- **Cores shared.** Eight copies of a 47 us channel run, each pinned to its
+  own core, took 75.6 to 84.3 CPU-seconds each, against 46.8 for one alone,
+  50 to 52 with four running, 53 to 58 with six and 53 to 58 with seven. The
+  machine's cores share more than they show, so CPU time grows with the
+  number of runs side by side, and the first clean-clone CI run of this
+  change (commit ff7f709), which ran eight workers and the model's two loops
+  on top, took 225 CPU-minutes. signoff now runs at most seven simulations
+  at once (``make signoff``) and the model bench runs its loops one after the
+  other. With six the clean-clone CI run of commit 3b0ffc3 took 168
+  CPU-minutes and 31.4 minutes, its channel runs keeping all six workers busy
+  to the end.
+- **Strobes during the hold.** The comparator's strobes in the 64-period hold
+  cost about a quarter of the hold's time points and are not used (see
+  Conversion control). Without them, ``loop_pos250`` at tt took 237,539
+  points against 247,205, ``zero_b`` at tt and 70 C 103,718 against
+  148,719, ``overload_b`` 76,157 against 92,835 and ``start_b`` 93,211
+  against 103,227. Their figures stayed: 181 ones, -0.25703 %FS and a
+  3.7628 mV kick; 7.8993 pA against 7.9056 pA; 3.9613 mV; 31 ones.
+- **Review benches' lengths.** In the overload runs of the clean-clone CI
+  run of commit ff7f709, ``overload`` rose 11 us after the first
+  ``bit_valid`` at every corner, and in eight of the nine runs the worst
+  excursion of ``we`` came within that microsecond. At ss_cold the reset's
+  second step came 54.4 us after the first ``bit_valid``, and at +500 nA it
+  set that run's figure (4.90 mV). The runs stop at 60 periods, 5.6 us
+  later, so they were not shortened. The other review benches stop within two periods
+  of their last reading.
 
-- **CPU time by bench.** From the clean-clone CI run of commit 01de0e6 on
-  8 cores, each run's time from its deck to its log, channel benches on the
-  extracted core, with eight runs sharing the machine; the model bench
-  counts its own ngspice jobs. That ``.ci/run`` took 36.0 minutes and
-  260 CPU-minutes (user and system time of the whole run), over the 30 and
-  200 that CI is held to (pending ``ci_time``), against 23.6 minutes and
-  178 CPU-minutes for commit 6b65c35 before the model and the logic flow.
-  The clean-clone CI run of commit 47ae906 gave the same figures in 39.0
-  minutes and 282 CPU-minutes.
-  The model bench's six transistor loops account for 59 of the difference:
-  its agreement rows hold at every corner, and signoff gives each bench its
-  own folder, so the loops of ``loop_pos400`` and ``loop_neg400`` cannot
-  serve it. The channel's two faults and the core's configuration with its two
-  faults took about two minutes of the wall time.
+- **CPU time by bench.** From the clean-clone CI run of commit 3b0ffc3 on
+  8 cores with six simulations at once, each run's time from its deck to its
+  log, channel benches on the extracted blocks; the model bench counts its own
+  ngspice jobs. That ``.ci/run`` took 31.4 minutes and 168 CPU-minutes (user
+  and system time of the whole run), against 36.0 minutes and 260
+  CPU-minutes for commit 01de0e6 with the core alone drawn, and 32.1 minutes
+  and 225 CPU-minutes for commit ff7f709 with eight workers. The build, the
+  unit tests and the three block configurations took about 3 minutes of the
+  wall time, the channel's two faults 1.2.
 
   .. list-table::
      :header-rows: 1
@@ -593,49 +607,49 @@ same run took 10 % more or less CPU time as the machine's load changed.
        - CPU-minutes
      * - ``model``
        - 3 with loops, 1 without
-       - 62.6 (its own count: 1.1 of block runs and 19.5 of two loop runs side by side, at each corner)
-     * - ``loop_pos400``, ``loop_neg400``
-       - 3 each
-       - 26.5, 26.2
+       - 54.9 (its own count: 0.7 of block runs and 17.1 to 17.6 of two loop runs one after the other, at each corner)
      * - ``overload_b_source``
        - 6
-       - 22.8
-     * - ``zero_b``
-       - 3
-       - 21.1
-     * - ``gain_b``
-       - 3
-       - 20.1
+       - 15.6
      * - ``startup_cell``
        - 6
-       - 18.2
-     * - ``overload_b``
+       - 12.9
+     * - ``zero_b``
        - 3
-       - 15.6
-     * - ``range_aba``
-       - 1
-       - 14.8
-     * - ``start_b``
-       - 3
-       - 11.4
+       - 11.9
      * - ``comp_threshold``
        - 30
-       - 10.8
+       - 11.7
+     * - ``start_b``
+       - 3
+       - 10.2
+     * - ``range_aba``
+       - 1
+       - 9.8
      * - ``loop_pos250``
        - 1
-       - 9.5
+       - 8.9
+     * - ``gain_b``
+       - 3
+       - 7.5
+     * - ``overload_b``
+       - 3
+       - 7.5
      * - ``dvdd_late``
        - 3
        - 5.9
      * - ``power``
        - 1
-       - 4.1
+       - 2.4
      * - ``logic_flow``, ``logic_bench``
        - 1 each
-       - under 0.1 each; the flow itself runs in ``make gate`` before signoff, and ``make rtl gate layout`` took 1.7 CPU-minutes in all (a run on commit 01de0e6)
+       - under 0.1 each; the flow itself runs in ``make gate`` before signoff, about 1.5 minutes
      * - the other block benches, together
        - 135
-       - 2.7
+       - 3.0
+     * - ``signoff/bias.toml``, ``signoff/core.toml``, ``signoff/ctrl_amp.toml``
+       - each whole
+       - 0.86 and 0.34 for the bias and the control amplifier (whole runs while drawing them); the core took 30 s of wall time in this run, its CPU time not counted (DRC, LVS, extraction, one row at three corners and a planted fault each)
 
 - **Range B gain on the extracted core.** ``gain_b`` read each window's
   charge 5.0 to 6.3 % below 600 nA times one clock on the extracted core, and

@@ -206,7 +206,10 @@ Review of the first cut
        of commit 6b65c35 took 23.6 minutes and 178 CPU-minutes; with the
        model bench's six transistor loops, that of commit 01de0e6 took
        36.0 minutes and 260, and that of 47ae906 39.0 and 282, over the 30
-       and 200 (pending ``ci_time``).
+       and 200. With the +-400 nA loops run once, the shorted dummies left
+       out, no strobes during the hold and six simulations at once, that of
+       commit 3b0ffc3, all three analog blocks drawn, took 31.4 minutes and
+       168 CPU-minutes, a loop run 8.6 to 8.8 (see R29).
      - CPU-minutes per bench in the design notes; ``signoff/pending``
    * - R21
      - The ``iref`` pin sits at 2.4 to 2.6 V.
@@ -306,8 +309,11 @@ are not built yet and stand in ``signoff/pending``.
      - A clock held in the event domain halves a run's time points, but it
        is no real clock edge and Icarus reported time reversal.
      - serious
-     - The clock stays analog. The cost of each time point came down
-       instead: the drawn blocks are simulated without their shorted dummies.
+     - The clock stays analog. The cost came down instead: the drawn blocks
+       are simulated without their shorted dummies (-17 % a run), the
+       comparator is not strobed during the hold, whose strobes took a
+       quarter of its time points, and signoff runs seven simulations at
+       once, since a run took 1.69 times its CPU time alone with eight.
      - CPU-minutes by bench in the design notes; pending ``ci_time`` and
        ``loop_run_time`` where still unmet
    * - R30

@@ -31,7 +31,7 @@ RUNS = {
     "integrator_ac": ".ac of the extracted core converting, Randles cell to an ideal ce, 100 Mohm across the feedback capacitor",
     "release": "transient of the extracted core releasing its reset through kit cells, Randles cell at -400, 0 and +400 nA",
     "threshold": "transient of the extracted core, int_out - we walked by the comparator's own decisions at 1 MHz strobes",
-    "noise": ".noise of the control amplifier, the bias and the extracted core, Randles cell, copies dumped and then gated",
+    "noise": ".noise of the extracted control amplifier, bias and core, Randles cell, copies dumped and then gated",
 }
 RUN_PARAMETERS = {
     "copies": ["source_copy_na", "sink_copy_na", "leak_pa"],

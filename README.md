@@ -33,47 +33,51 @@ The conversion control and its testbench are in `rtl/` and `tb/`. The benches ar
 
 ## Results
 
-The figures come from the clean-clone CI run (`.ci/run`) of commit 01de0e6, at the corners tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, 0 C) and ff_hot (ff, 3.6 V, 70 C). Every channel bench simulates the drawn core extracted with capacitance (`signoff/core.toml`), with the control amplifier, the bias and the kit's logic cells as schematics; the block benches simulate their block's schematic. The model's rows come from the errors-and-noise model with its parameters from block runs on the extracted core at the same corner, and the logic's from the routed netlist. The datasheet (`doc/datasheet.rst`) gives the same run's figures as min, typical and max. Mismatch rows use 30 fixed-seed samples at tt.
+The figures come from the clean-clone CI run (`.ci/run`) of commit 3b0ffc3, at the corners tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, 0 C) and ff_hot (ff, 3.6 V, 70 C). The core, the control amplifier and the bias are drawn, and every bench that places one of them simulates its extraction with capacitance, without its shorted dummies (`make simulated`); the kit's logic cells at the boundary are their SPICE netlists, and the benches of the core's parts (integrator, comparator, gated reference, level shifter) simulate those parts' schematics. The model's rows come from the errors-and-noise model with its parameters from block runs on the extracted blocks at the same corner, and the logic's from the routed netlist. The datasheet (`doc/datasheet.rst`) gives the same run's figures as min, typical and max. Mismatch rows use 30 fixed-seed samples at tt.
 
 | Row | Limit | Result (worst) | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| Bitstream error at +250 nA, range A, 256 cycles | ±1.5 %FS | −0.26 %FS | tt | extracted core | met |
-| Bitstream error at +400 nA, range A, 256 cycles | ±2.5 %FS | +0.53 %FS | ss_cold | extracted core | met at all corners |
-| Bitstream error at −400 nA, range A, 256 cycles | ±2.5 %FS | −0.54 %FS | tt | extracted core | met at all corners |
-| Zero-input error, range B, 70 C | ±250 pA | +8.8 pA | ff_hot | extracted core | met at all corners |
-| Input-referred noise, range B, 1 to 100 Hz (estimate from .noise) | 5 pA rms | 2.03 pA rms | ss_cold | schematic | met, without the poly resistors' flicker |
-| The same with the cell returned to `ce` through the control amplifier (project row) | 5 pA rms | 2.34 pA rms | ss_cold | schematic | met |
-| Control-amplifier offset, mean ±3 sigma | ±15 mV | −7.5 to +7.2 mV | tt | schematic | met |
-| Control-amplifier phase margin into the Randles cell | ≥ 55 deg | 71.0 deg | ff_hot | schematic | met |
+| Bitstream error at +250 nA, range A, 256 cycles | ±1.5 %FS | −0.26 %FS | tt | extracted blocks | met |
+| Bitstream error at +400 nA, range A, 256 cycles (the model bench's transistor loop) | ±2.5 %FS | +0.53 %FS | ss_cold | extracted blocks | met at all corners |
+| Bitstream error at −400 nA, range A, 256 cycles (the same) | ±2.5 %FS | −0.55 %FS | tt | extracted blocks | met at all corners |
+| Zero-input error, range B, 70 C | ±250 pA | +9.2 pA | ff_hot | extracted blocks | met at all corners |
+| Input-referred noise, range B, 1 to 100 Hz (estimate from .noise) | 5 pA rms | 2.02 pA rms | ss_cold | extracted blocks | met, without the poly resistors' flicker |
+| The same with the cell returned to `ce` through the control amplifier (project row) | 5 pA rms | 2.35 pA rms | ss_cold | extracted blocks | met |
+| Control-amplifier offset, mean ±3 sigma | ±15 mV | −7.5 to +4.6 mV | tt | extracted control amplifier | met |
+| Control-amplifier phase margin into the Randles cell | ≥ 55 deg | 69.6 deg | ff_hot | extracted control amplifier | met |
 | Integrator phase margin, converting and in reset | ≥ 45 deg | 108 deg | ss_cold | schematic | met |
-| vwe amplifier and vdump follower phase margin | ≥ 45 deg | 72.4 and 57.3 deg | ff_hot | schematic | met |
-| Bias start-up after the supply ramp | ≤ 20 us | 0.30 us | ss_cold | schematic | met |
-| Analog power at 3.3 V | ≤ 200 uW | 127 uW | tt | extracted core | met |
+| vwe amplifier and vdump follower phase margin | ≥ 45 deg | 71.3 and 59.8 deg | ff_hot | extracted bias | met |
+| Bias start-up after the supply ramp | ≤ 20 us | 0.38 us | ss_cold | extracted bias | met |
+| Analog power at 3.3 V | ≤ 200 uW | 125 uW | tt | extracted blocks | met |
 | Logic testbench failures | 0 | 0 | | RTL | met |
-| Range B gain error before trim (stretch) | ±3 % | −1.83 % | ss_cold | extracted core | met at all corners |
-| Largest excursion of `we` from its period mean at ±400 nA (project rows) | ≤ 5 mV | 3.99 mV | ss_cold | extracted core | met |
-| Range B overload, `we` held, cell alone and with +300, −300, +500 nA (project rows) | ≤ 10 mV | 4.3 and 5.3 mV | ff_hot | extracted core | met |
-| First 64 bits at zero input, range B (project row) | 32 ± 2 ones | 31 | | extracted core | met at all corners |
-| Range A to B to A at 6 nA: count error, faulty periods (project rows) | ≤ 2, 0 | 0.83, 0 | tt | extracted core | met |
-| dvdd 100 us late: no copy gated, copies dumped, `we` held (project rows) | 0, 0, ≤ 10 mV | 0, 0, 0.37 mV | tt | extracted core | met |
-| Double layer at the first `bit_valid` after power-up (project row) | ±1 mV | −0.03 mV | ff_hot | extracted core | met |
+| Range B gain error before trim (stretch) | ±3 % | −1.74 % | ss_cold | extracted blocks | met at all corners |
+| Largest excursion of `we` from its period mean at ±400 nA (project rows) | ≤ 5 mV | 4.02 mV | ss_cold | extracted blocks | met |
+| Range B overload, `we` held, cell alone and with +300, −300, +500 nA (project rows) | ≤ 10 mV | 4.4 and 5.5 mV | ff_hot | extracted blocks | met |
+| First 64 bits at zero input, range B (project row) | 32 ± 2 ones | 31 | | extracted blocks | met at all corners |
+| Range A to B to A at 6 nA: count error, faulty periods (project rows) | ≤ 2, 0 | 0.9, 0 | tt | extracted blocks | met |
+| dvdd 100 us late: no copy gated, copies dumped, `we` held (project rows) | 0, 0, ≤ 10 mV | 0, 0, 0.38 mV | tt | extracted blocks | met |
+| Double layer at the first `bit_valid` after power-up (project row) | ±1 mV | +0.046 mV | ss_cold | extracted blocks | met |
 | Comparator threshold against the reset level, mean ±3 sigma (project row) | ±3.75 mV | −2.35 to +2.31 mV | tt | schematic | met |
-| Cell potential against `vredox`, mean ±3 sigma (project row) | ±20 mV | −12.4 to +12.9 mV | tt | schematic | met |
+| Cell potential against `vredox`, mean ±3 sigma (project row) | ±20 mV | −9.9 to +11.0 mV | tt | extracted blocks | met |
 | Source against sink copy, mean ±3 sigma (project row) | ±1.5 % | −0.98 to +1.05 % | tt | schematic | met |
-| Source against sink copy through the core, nominal (core row, `signoff/core.toml` in the same CI run) | ±0.7 % | −0.024 % | ss_cold | extracted core | met |
+| Source against sink copy through the core, nominal (core row, `signoff/core.toml`) | ±0.7 % | −0.024 % | ss_cold | extracted core | met |
+| Control-amplifier phase margin on the block alone (`signoff/ctrl_amp.toml`) | ≥ 55 deg | 69.6 deg | ff_hot | extracted control amplifier | met |
+| vdump follower phase margin on the block alone (`signoff/bias.toml`) | ≥ 45 deg | 59.8 deg | ff_hot | extracted bias | met |
 | Copies with `iref` fed by a plain PMOS pair (project row) | ±0.1 % | −0.82 % | ss_cold | schematic | missed, pending |
-| Model count minus transistor count at +400 and −400 nA, 256 cycles | ±2 counts | +1 and −1 | ff_hot | model, extracted core | met at all corners |
+| Model count minus transistor count at +400 and −400 nA, 256 cycles | ±2 counts | +1 and −1 | ff_hot | model, extracted blocks | met at all corners |
 | Range A INL over ±500 nA (stretch) | ≤ 0.05 %FS | 0.0059 %FS | tt | model | met at all corners |
 | The model's own error at ±400 nA from its block parameters (project rows) | ±2.5 %FS | ±0.54 %FS | tt | model | met |
-| Setup slack, recovery included, worst of the slow and fast Liberty corners with a 5 % derate | ≥ 0 | 10.08 ns | | routed | met |
-| Hold slack, removal included, the same corners and derate | ≥ 0 | 0.16 ns | | routed | met |
+| Setup slack, recovery included, worst of the slow and fast Liberty corners with a 5 % derate | ≥ 0 | 9.81 ns | | routed | met |
+| Hold slack, removal included, the same corners and derate | ≥ 0 | 0.11 ns | | routed | met |
 | Routing DRC, slew, capacitance, fanout and antenna violations | 0 | 0 | | routed | met |
 | Logic testbench failures on the routed netlist with the kit's cell models (project row) | 0 | 0 | | routed | met |
-| Logic power, OpenSTA on the power run's own activity, plus the kit drivers on dvdd (stretch) | reported | 71.9 uW | tt | routed, extracted core | reported |
+| Logic power, OpenSTA on the power run's own activity, plus the kit drivers on dvdd (stretch) | reported | 73.0 uW | tt | routed, extracted blocks | reported |
 
-Every other project row in `signoff/channel.toml` is met in that run, and the four planted faults (the strobe one clock early in the logic, a segment left out of the reference stack, the gated reference's NMOS cascodes drawn at half width in the layout, a segment left out of the sink copy's stack) were each caught. The crossings that no corner covers are recorded in `doc/crossings.rst`, every row met there with the mismatch rows at 30 samples (commit 18a5181).
+Every other project row in `signoff/channel.toml` is met in that run, and the six planted faults were each caught: the strobe one clock early in the logic, a segment left out of the reference stack (the model's own error), the gated reference's NMOS cascodes drawn at half width and a segment left out of the sink copy's stack (the core's LVS and copy row), a metal column left out of the control amplifier's mirror net, and the `vdump` follower's input gates drawn on each other's tracks (each block's LVS). The crossings that no corner covers are recorded in `doc/crossings.rst`, every row met there with the mismatch rows at 30 samples, on the drawn control amplifier and bias (`make crossings` at commit 3b0ffc3, with changes to documents, the pending list and the Makefile's layout and records targets that were not yet committed).
 
-That `.ci/run` took 36.0 minutes on 8 cores and 260 CPU-minutes, and the clean-clone CI run of commit 47ae906, which gave the same figures, 39.0 minutes and 282 CPU-minutes, both over the 30 minutes and 200 CPU-minutes that CI is held to (pending `ci_time`): the model bench reruns the ±400 nA loops on transistors at each corner for its agreement rows, six 256-cycle runs of about 9.8 CPU-minutes each. One 256-cycle loop run took 9.5 CPU-minutes at tt on the extracted core with eight runs sharing the machine, against the 5 asked (pending `loop_run_time`). CPU-minutes by bench are in `doc/design_notes.rst`.
+Overload still comes from a run counter, which trips below full scale: a first-order loop at a duty p of ones makes runs of about p/(1 − p) equal bits, so 32 in range A trip above ±562 nA and 12 in range B above +15.45 and −15.375 nA (the model's records, from the parameters of that CI run's block runs at tt). Those are the DC input ranges that the channel converts today; the window on the integrator output that replaces the counter is not built yet (pending `overload_window`).
+
+That `.ci/run` took 31.4 minutes on 8 cores and 168 CPU-minutes, against the 30 minutes and 200 CPU-minutes that CI is held to; the first clean-clone run of this drawing, with eight workers, took 32.1 minutes and 225 CPU-minutes. signoff now runs seven simulations at once (pending `ci_time` until a clean-clone run shows both limits met). One 256-cycle loop run took 8.6 to 8.8 CPU-minutes in that CI run, against the 5 asked (pending `loop_run_time`). CPU-minutes by bench and the attempts made are in `doc/design_notes.rst`.
 
 ## Pins
 
@@ -102,7 +106,7 @@ The bench `logic_flow` reads the slacks and violation counts from the flow's rep
 
 `model/loop.py` carries the first-order loop segment by segment: the steering filter, the feedback capacitor, the double layer behind the 5 kohm, and the integrator amplifier with its two poles, advanced by precomputed matrix exponentials. It adds the source and sink copies against the reference, each window's edge error and the charge injected at each gate edge, the leakage at `we`, the comparator threshold against the integrator's reset level, and the amplifiers' and copies' noise as seeded sequences fitted to `.noise`. A sinc-squared decimator gives 1 kS/s samples.
 
-The bench `model` (`model/bench.py`) runs six short block decks on the extracted core (`model/decks/`) at the corner it is run at, then the model and the transistor channel for 256 cycles at +400 and -400 nA from a reset integrator, and prints the count difference, the model's range A INL over ±500 nA and every parameter with the block run that made it. With `loops = 0` it skips the two transistor runs; the rows `model_error_pos400` and `model_error_neg400` hold the model's own error at ±400 nA from the block runs alone, which a slip that scales both copies alike would move while the agreement rows stay met. `make model-records` writes the long records (linearity of both ranges, range B noise after the decimator) into `doc/model_records.rst`.
+The bench `model` (`model/bench.py`) runs six short block decks on the extracted blocks (`model/decks/`) at the corner it is run at, then the model and the transistor channel for 256 cycles at +400 and -400 nA from a reset integrator, and prints the count difference, the transistor loops' errors and kicks, which the locked bitstream rows and the kick rows read, the model's range A INL over ±500 nA and every parameter with the block run that made it. With `loops = 0` it skips the two transistor runs; the rows `model_error_pos400` and `model_error_neg400` hold the model's own error at ±400 nA from the block runs alone, which a slip that scales both copies alike would move while the agreement rows stay met. `make model-records` writes the long records (linearity of both ranges, range B noise after the decimator, the input range that the overload counter leaves) into `doc/model_records.rst`.
 
 The datasheet is `doc/datasheet.rst`. `make plots` draws its curves (`doc/plots.py`, with matplotlib) and `make characteristics` writes its table (`doc/characteristics.py`) from the values that the last `signoff run` left.
 
