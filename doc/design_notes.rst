@@ -572,7 +572,7 @@ same run took 10 % more or less CPU time as the machine's load changed.
   at once (``make signoff``) and the model bench runs its loops one after the
   other. With six the clean-clone CI run of commit 3b0ffc3 took 168
   CPU-minutes and 31.4 minutes, its channel runs keeping all six workers busy
-  to the end.
+  to the end; with seven that of commit 1fbaf0e took 159 and 26.0.
 - **Strobes during the hold.** The comparator's strobes in the 64-period hold
   cost about a quarter of the hold's time points and are not used (see
   Conversion control). Without them, ``loop_pos250`` at tt took 237,539
@@ -589,15 +589,21 @@ same run took 10 % more or less CPU time as the machine's load changed.
   later, so they were not shortened. The other review benches stop within two periods
   of their last reading.
 
-- **CPU time by bench.** From the clean-clone CI run of commit 3b0ffc3 on
-  8 cores with six simulations at once, each run's time from its deck to its
-  log, channel benches on the extracted blocks; the model bench counts its own
-  ngspice jobs. That ``.ci/run`` took 31.4 minutes and 168 CPU-minutes (user
-  and system time of the whole run), against 36.0 minutes and 260
-  CPU-minutes for commit 01de0e6 with the core alone drawn, and 32.1 minutes
-  and 225 CPU-minutes for commit ff7f709 with eight workers. The build, the
-  unit tests and the three block configurations took about 3 minutes of the
-  wall time, the channel's two faults 1.2.
+- **Demo on a fresh clone.** ``make demo`` built the RTL but not the layout,
+  so on a fresh clone it stopped with "layout of core: there is no file
+  build/layout/core.gds". It now builds the simulated netlists of the drawn
+  blocks first, as ``make crossings`` and ``make signoff`` do.
+- **CPU time by bench.** From the clean-clone CI run of commit 1fbaf0e on
+  8 cores with seven simulations at once, each run's time from its deck to
+  its log, channel benches on the extracted blocks; the model bench counts
+  its own ngspice jobs. That ``.ci/run`` took 26.0 minutes and 159
+  CPU-minutes (user and system time of the whole run), within the 30 minutes
+  and 200 CPU-minutes that CI is held to, and gave every figure of the run
+  of commit 3b0ffc3, which with six simulations at once took 31.4 minutes
+  and 168 CPU-minutes. Before this step the run of commit 01de0e6, with the
+  core alone drawn, took 36.0 minutes and 260 CPU-minutes. The build took
+  1.6 minutes, the channel's two faults 1.2 and the three block
+  configurations about 1.
 
   .. list-table::
      :header-rows: 1
@@ -607,49 +613,49 @@ same run took 10 % more or less CPU time as the machine's load changed.
        - CPU-minutes
      * - ``model``
        - 3 with loops, 1 without
-       - 54.9 (its own count: 0.7 of block runs and 17.1 to 17.6 of two loop runs one after the other, at each corner)
+       - 50.2 (its own count: 0.6 to 0.7 of block runs and 15.4 to 16.3 of two loop runs one after the other, at each corner)
      * - ``overload_b_source``
        - 6
-       - 15.6
+       - 15.2
      * - ``startup_cell``
        - 6
-       - 12.9
-     * - ``zero_b``
-       - 3
-       - 11.9
-     * - ``comp_threshold``
-       - 30
-       - 11.7
+       - 13.7
      * - ``start_b``
        - 3
-       - 10.2
+       - 10.6
+     * - ``comp_threshold``
+       - 30
+       - 10.5
+     * - ``zero_b``
+       - 3
+       - 9.4
      * - ``range_aba``
        - 1
-       - 9.8
+       - 9.0
      * - ``loop_pos250``
        - 1
-       - 8.9
-     * - ``gain_b``
-       - 3
-       - 7.5
+       - 7.9
      * - ``overload_b``
        - 3
-       - 7.5
+       - 7.4
+     * - ``gain_b``
+       - 3
+       - 7.4
      * - ``dvdd_late``
        - 3
-       - 5.9
+       - 6.0
      * - ``power``
        - 1
-       - 2.4
+       - 2.1
      * - ``logic_flow``, ``logic_bench``
        - 1 each
-       - under 0.1 each; the flow itself runs in ``make gate`` before signoff, about 1.5 minutes
+       - under 0.1 each; the flow itself runs in ``make gate`` before signoff
      * - the other block benches, together
        - 135
-       - 3.0
+       - 2.3
      * - ``signoff/bias.toml``, ``signoff/core.toml``, ``signoff/ctrl_amp.toml``
        - each whole
-       - 0.86 and 0.34 for the bias and the control amplifier (whole runs while drawing them); the core took 30 s of wall time in this run, its CPU time not counted (DRC, LVS, extraction, one row at three corners and a planted fault each)
+       - 0.86 and 0.34 for the bias and the control amplifier (whole runs while drawing them); the core took 33 s of wall time in this run, its CPU time not counted
 
 - **Range B gain on the extracted core.** ``gain_b`` read each window's
   charge 5.0 to 6.3 % below 600 nA times one clock on the extracted core, and

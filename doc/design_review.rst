@@ -101,7 +101,8 @@ table.
      - The CPU table did not add up.
      - minor
      - Table corrected. The loop runs proved longer than planned (see the
-       design notes), and CI is over its time (pending ``ci_time``).
+       design notes), and CI went over its time until the clean-clone run
+       of commit 1fbaf0e (26.0 minutes, 159 CPU-minutes).
      - CI time of each landing; CPU-minutes per bench in the design notes
    * - R14
      - The control-amplifier offset figure used the wrong mismatch
@@ -209,7 +210,8 @@ Review of the first cut
        and 200. With the +-400 nA loops run once, the shorted dummies left
        out, no strobes during the hold and six simulations at once, that of
        commit 3b0ffc3, all three analog blocks drawn, took 31.4 minutes and
-       168 CPU-minutes, a loop run 8.6 to 8.8 (see R29).
+       168 CPU-minutes, and with seven that of 1fbaf0e 26.0 and 159, a loop
+       run 7.7 to 8.1, still over the 5 asked (see R29).
      - CPU-minutes per bench in the design notes; ``signoff/pending``
    * - R21
      - The ``iref`` pin sits at 2.4 to 2.6 V.
@@ -314,8 +316,9 @@ are not built yet and stand in ``signoff/pending``.
        comparator is not strobed during the hold, whose strobes took a
        quarter of its time points, and signoff runs seven simulations at
        once, since a run took 1.69 times its CPU time alone with eight.
-     - CPU-minutes by bench in the design notes; pending ``ci_time`` and
-       ``loop_run_time`` where still unmet
+     - CPU-minutes by bench in the design notes; the clean-clone CI run of
+       commit 1fbaf0e (26.0 minutes, 159 CPU-minutes); pending
+       ``loop_run_time`` (7.7 to 8.1 CPU-minutes a loop run)
    * - R30
      - The ``iref`` pin is the gate of every NMOS cascode, so it cannot come
        down to 1 V without putting the stacks in triode.

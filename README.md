@@ -77,7 +77,7 @@ Every other project row in `signoff/channel.toml` is met in that run, and the si
 
 Overload still comes from a run counter, which trips below full scale: a first-order loop at a duty p of ones makes runs of about p/(1 − p) equal bits, so 32 in range A trip above ±562 nA and 12 in range B above +15.45 and −15.375 nA (the model's records, from the parameters of that CI run's block runs at tt). Those are the DC input ranges that the channel converts today; the window on the integrator output that replaces the counter is not built yet (pending `overload_window`).
 
-That `.ci/run` took 31.4 minutes on 8 cores and 168 CPU-minutes, against the 30 minutes and 200 CPU-minutes that CI is held to; the first clean-clone run of this drawing, with eight workers, took 32.1 minutes and 225 CPU-minutes. signoff now runs seven simulations at once (pending `ci_time` until a clean-clone run shows both limits met). One 256-cycle loop run took 8.6 to 8.8 CPU-minutes in that CI run, against the 5 asked (pending `loop_run_time`). CPU-minutes by bench and the attempts made are in `doc/design_notes.rst`.
+That `.ci/run` took 31.4 minutes on 8 cores and 168 CPU-minutes with six simulations at once. With seven, the clean-clone CI run of commit 1fbaf0e gave the same figures in 26.0 minutes and 159 CPU-minutes, within the 30 minutes and 200 CPU-minutes that CI is held to; the first clean-clone run of this drawing, with eight workers and the model's loops side by side, took 32.1 minutes and 225 CPU-minutes. One 256-cycle loop run took 7.7 to 8.1 CPU-minutes in that run, against the 5 asked (pending `loop_run_time`). CPU-minutes by bench and the attempts made are in `doc/design_notes.rst`.
 
 ## Pins
 
@@ -115,6 +115,7 @@ The datasheet is `doc/datasheet.rst`. `make plots` draws its curves (`doc/plots.
 The project needs the `signoff` command, which is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off. It also needs ngspice with XSPICE d_cosim, Icarus Verilog, Magic with the kit's rules, Yosys, OpenROAD and OpenSTA with the OpenROAD flow scripts at `$FLOW_HOME`, GNU make and Python 3 with pytest, NumPy and SciPy, which `.ci/run` installs or checks. `make plots` also needs matplotlib, which CI does not use.
 
 - `make demo` draws and extracts the blocks, then runs the channel at +250 nA in range A at the typical corner and prints the bitstream current and its error (about 10 minutes of one core).
+- `make layout` draws the three blocks under `build/layout/`, and `make simulated` also extracts them and writes the netlists that the channel benches simulate under `build/simulated/`.
 - `make crossings` runs each block's shortest bench at four crossings of process, supply, temperature and passives that no signed-off corner covers, outside CI, and rewrites `doc/crossings.rst`.
 - `make flow` runs the conversion control through the OpenROAD flow, and `make logic-flow` prints its slacks, violations and the routed netlist's testbench failures.
 - `make model-records`, `make plots` and `make characteristics` rebuild the model's records and the datasheet's curves and table, outside CI, from the runs that the last `make test` left under `build/signoff/channel/spec` (`SPEC_RUNS`), and name that run in what they write (`RUN`, which must be given).
