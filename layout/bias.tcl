@@ -1,10 +1,6 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
-set build [file join $root build layout bias]
-file delete -force $build
-file mkdir $build
-cd $build
-
 source [file join $root layout draw.tcl]
+block_folder $root bias
 drc off
 load bias
 

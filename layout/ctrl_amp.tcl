@@ -1,11 +1,6 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
-set work [file join $root build layout ctrl_amp]
-# Only this block's folder is renewed, since core.tcl has already written the others.
-file delete -force $work
-file mkdir $work
-cd $work
-
 source [file join $root layout draw.tcl]
+block_folder $root ctrl_amp
 
 drc off
 load ctrl_amp

@@ -116,3 +116,12 @@ proc check_drc {cell} {
     puts "DRC $cell: $total errors"
     select clear
 }
+
+# Work folder of a block drawn after the core. Only this block's folder is
+# renewed, since core.tcl has already written the other cells under it.
+proc block_folder {root name} {
+    set folder [file join $root build layout $name]
+    file delete -force $folder
+    file mkdir $folder
+    cd $folder
+}
