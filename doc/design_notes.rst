@@ -600,7 +600,11 @@ same run took 10 % more or less CPU time as the machine's load changed.
   CPU-minutes (user and system time of the whole run), within the 30 minutes
   and 200 CPU-minutes that CI is held to, and gave every figure of the run
   of commit 3b0ffc3, which with six simulations at once took 31.4 minutes
-  and 168 CPU-minutes. Before this step the run of commit 01de0e6, with the
+  and 168 CPU-minutes. The run of commit 2db46ce, which changed only a
+  time-out, comments and the layout scripts' folder set-up, gave the same
+  figures in 28.7 minutes and 172 CPU-minutes, its loop runs 8.8 CPU-minutes
+  each, so the same work varies by about a tenth from run to run on this
+  machine. Before this step the run of commit 01de0e6, with the
   core alone drawn, took 36.0 minutes and 260 CPU-minutes. The build took
   1.6 minutes, the channel's two faults 1.2 and the three block
   configurations about 1.

@@ -317,8 +317,8 @@ are not built yet and stand in ``signoff/pending``.
        quarter of its time points, and signoff runs seven simulations at
        once, since a run took 1.69 times its CPU time alone with eight.
      - CPU-minutes by bench in the design notes; the clean-clone CI run of
-       commit 1fbaf0e (26.0 minutes, 159 CPU-minutes); pending
-       ``loop_run_time`` (7.7 to 8.1 CPU-minutes a loop run)
+       commits 1fbaf0e (26.0 minutes, 159 CPU-minutes) and 2db46ce (28.7,
+       172); pending ``loop_run_time`` (7.7 to 8.8 CPU-minutes a loop run)
    * - R30
      - The ``iref`` pin is the gate of every NMOS cascode, so it cannot come
        down to 1 V without putting the stacks in triode.
