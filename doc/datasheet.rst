@@ -144,6 +144,18 @@ The signed-off corners are tt (3.3 V, 1.8 V, 27 C), ss_cold (ss, 3.0 V,
 1.62 V, 0 C, high resistors and capacitors) and ff_hot (ff, 3.6 V, 1.95 V,
 70 C, low resistors and capacitors).
 
+The benches' Randles cell is 5 kohm from ``ce`` in series with 500 pF in
+parallel with 20 Mohm, with ``re`` tied to ``ce``.
+The bench cell's 20 Mohm is a plain resistor, which carries about 50 nA at
+the 1.0 V cell potential. The rows' currents include it (a +250 nA run has a
+200 nA source), and range B, whose full scale is 18.75 nA, is run with the
+zero-current input. That input is the 500 pF double layer alone from ``we``
+to ground, with a bench source where a row names a current. The exceptions
+are the range B overload rows, which use the cell's 50 nA to overload the
+range, and the noise row with the cell, in which a bench source carries that
+50 nA. In reset with the 500 pF zero-current input the integrator's phase
+margin is below 45 deg.
+
 The overload counter limits the DC input below full scale. A first-order
 loop at a duty p of ones makes runs of about p/(1 - p) equal bits, so the
 counter's 32 equal bits in range A and 12 in range B are reached above the
@@ -164,6 +176,9 @@ from block runs at the same corner, or the routed logic. The extracted
 blocks are simulated without their shorted dummy transistors. Mismatch rows give the mean ±3 sigma over 30
 fixed-seed samples at tt, and their typical column is empty. Noise figures
 are estimates from ``.noise``, since ngspice has no periodic noise analysis.
+The zero-input row leaves out the copies' mismatch. In range B's alternating
+feedback, half the source-against-sink error of the copy-match row, taken on
+the 18.75 nA full scale, adds to it, so a trim must be sized from both rows.
 
 .. include:: characteristics.rst
 

@@ -363,3 +363,10 @@ are not built yet and stand in ``signoff/pending``.
      - minor
      - The flag clears at reset and at a range change (not built yet).
      - pending ``overload_window``
+   * - R36
+     - The documents gave the integrator's phase margin, the bench cell's
+       currents and the zero-input error without their conditions.
+     - minor
+     - The labels name the ideal counter electrode and the left-out
+       mismatch, and the cell's 50 nA is stated.
+     - documents alone

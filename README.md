@@ -13,6 +13,8 @@ This is one channel of a potentiostat current-to-digital converter for dopamine 
   clk rst_n range_b alt_test ──► conv_ctrl (SystemVerilog) ──► bit_out bit_valid overload
 ```
 
+The bench cell's 20 Mohm is a plain resistor, which carries about 50 nA at the 1.0 V cell potential. The rows' currents include it (a +250 nA run has a 200 nA source), and range B, whose full scale is 18.75 nA, is run with the zero-current input. That input is the 500 pF double layer alone from `we` to ground, with a bench source where a row names a current. The exceptions are the range B overload rows, which use the cell's 50 nA to overload the range, and the noise row with the cell, in which a bench source carries that 50 nA. In reset with the 500 pF zero-current input the integrator's phase margin is below 45 deg.
+
 The bitstream estimate after N loop periods is I = 600 nA · (2·N1/N − 1) · g/32, where N1 counts the ones and g is 32 in range A and 1 in range B. Anodic current leaves the channel at `we` and reads positive.
 
 ## Blocks
@@ -40,12 +42,12 @@ The figures come from the clean-clone CI run (`.ci/run`) of commit 3b0ffc3, at t
 | Bitstream error at +250 nA, range A, 256 cycles | ±1.5 %FS | −0.26 %FS | tt | extracted blocks | met |
 | Bitstream error at +400 nA, range A, 256 cycles (the model bench's transistor loop) | ±2.5 %FS | +0.53 %FS | ss_cold | extracted blocks | met at all corners |
 | Bitstream error at −400 nA, range A, 256 cycles (the same) | ±2.5 %FS | −0.55 %FS | tt | extracted blocks | met at all corners |
-| Zero-input error, range B, 70 C | ±250 pA | +9.2 pA | ff_hot | extracted blocks | met at all corners |
+| Zero-input error, range B, before trim, without mismatch, each corner at 70 C | ±250 pA | +9.2 pA | ff_hot | extracted blocks | met at all corners |
 | Input-referred noise, range B, 1 to 100 Hz (estimate from .noise) | 5 pA rms | 2.02 pA rms | ss_cold | extracted blocks | met, without the poly resistors' flicker |
 | The same with the cell returned to `ce` through the control amplifier (project row) | 5 pA rms | 2.35 pA rms | ss_cold | extracted blocks | met |
 | Control-amplifier offset, mean ±3 sigma | ±15 mV | −7.5 to +4.6 mV | tt | extracted control amplifier | met |
 | Control-amplifier phase margin into the Randles cell | ≥ 55 deg | 69.6 deg | ff_hot | extracted control amplifier | met |
-| Integrator phase margin, converting and in reset | ≥ 45 deg | 108 deg | ss_cold | schematic | met |
+| Integrator phase margin with the Randles cell, converting and in reset, counter electrode held by an ideal source | ≥ 45 deg | 108 deg | ss_cold | schematic | met |
 | vwe amplifier and vdump follower phase margin | ≥ 45 deg | 71.3 and 59.8 deg | ff_hot | extracted bias | met |
 | Bias start-up after the supply ramp | ≤ 20 us | 0.38 us | ss_cold | extracted bias | met |
 | Analog power at 3.3 V | ≤ 200 uW | 125 uW | tt | extracted blocks | met |
