@@ -176,9 +176,8 @@ from block runs at the same corner, or the routed logic. The extracted
 blocks are simulated without their shorted dummy transistors. Mismatch rows give the mean ±3 sigma over 30
 fixed-seed samples at tt, and their typical column is empty. Noise figures
 are estimates from ``.noise``, since ngspice has no periodic noise analysis.
-The zero-input row leaves out the copies' mismatch. In range B's alternating
-feedback, half the source-against-sink error of the copy-match row, taken on
-the 18.75 nA full scale, adds to it, so a trim must be sized from both rows.
+The zero-input row leaves out mismatch, and no row gives the zero-input error
+with it.
 
 .. include:: characteristics.rst
 

@@ -364,9 +364,10 @@ are not built yet and stand in ``signoff/pending``.
      - The flag clears at reset and at a range change (not built yet).
      - pending ``overload_window``
    * - R36
-     - The documents gave the integrator's phase margin, the bench cell's
-       currents and the zero-input error without their conditions.
+     - The documents left out the conditions of the phase margin, the cell's
+       currents and the zero-input error, and sized its mismatch from the
+       copy-match row.
      - minor
-     - The labels name the ideal counter electrode and the left-out
-       mismatch, and the cell's 50 nA is stated.
+     - Labels give the conditions; the datasheet says no row gives the
+       zero-input error with mismatch.
      - documents alone
