@@ -664,17 +664,20 @@ same run took 10 % more or less CPU time as the machine's load changed.
 - **CI time-out on a slower machine.** The clean-clone CI run of commit
   3fce9a7, which changed a sentence of the datasheet alone, failed: at tt
   ``loop_pos250`` had not finished after its 20-minute time-out. The whole
-  run took 58.7 minutes on 8 cores and 371 CPU-minutes. Its machine runs
-  the same time points 2 to 3 times as slowly as that of the runs above:
-  ``loop_pos250`` at tt took 15.6 CPU-minutes alone (``signoff sim``, 237,539
-  time points and the same figures as before) against 7.9 with six others
-  in the run of commit 1fbaf0e, and from deck to log, with seven
-  simulations at once, ``zero_b`` took 26.3 minutes against 9.4,
-  ``range_aba`` 22.4 against 9.0 and ``gain_b`` 22.4 against 7.4, and the
-  model bench 42 of its 45 minutes. The time-outs guard against a hung run,
-  so ``patience = 2`` in ``signoff/channel.toml`` doubles them; the CI
-  budget is missed on this machine (pending ``ci_time``) until the loop
-  runs are cheaper (pending ``loop_run_time``).
+  run took 58.7 minutes on 8 cores and 371 CPU-minutes. Its machine is
+  slower than that of the runs above: ``loop_pos250`` at tt took 15.6
+  CPU-minutes alone (``signoff sim``, 237,539 time points and the same
+  figures as before) against 7.9 with six others in the run of commit
+  1fbaf0e, and from deck to log, with seven simulations at once in both
+  runs, the channel benches of the table took 1.7 (``comp_threshold``) to
+  3.4 (``power``) times as long, ``zero_b`` 26.3 minutes against 9.4 and
+  ``range_aba`` 22.4 against 9.0, and the model bench 42 of its 45
+  minutes. The time-outs guard against a hung run, so ``patience = 2`` in
+  ``signoff/channel.toml`` doubles them. The clean-clone CI run of commit
+  94e33b4, which made that change, then passed with the same figures in
+  58.9 minutes and 367 CPU-minutes, ``loop_pos250`` taking 23.7 minutes
+  from deck to log. The CI budget is missed on this machine (pending
+  ``ci_time``) until the loop runs are cheaper (pending ``loop_run_time``).
 
 - **Range B gain on the extracted core.** ``gain_b`` read each window's
   charge 5.0 to 6.3 % below 600 nA times one clock on the extracted core, and
