@@ -18,10 +18,38 @@ rredox vredox_src vredox 1k
 iiref ref_supply iref 600n
 riref_shunt ref_supply iref 1g
 
-* LOGIC INPUTS
-vclk clk_src 0 pulse 0 {dvdd} {clock_delay} {clock_edge} {clock_edge} {clock_period/2 - clock_edge}
-+ {clock_period} {clock_pulses}
+* CLOCK
+* 32 MHz through 50 ohm, with 2.7 ns edges (10 to 90 %). Its shape,
+* dvdd/2*(1 + tanh(4*sin(...))), has no corner, so it sets no time point of
+* its own: a pulse source's four corners cost 18 time points a clock period,
+* most of a channel run. Rising edge k crosses mid-rail 10 ps before
+* clock_edge_time + k*clock_period; the clock stops low after clock_pulses
+* rising edges, counted from k = 0. ngspice puts a braced parameter into a
+* B source's expression as bare text, so each stands in parentheses.
+.param clock_edge_time={clock_delay + clock_edge}
+.param clock_crossing={clock_edge_time - 10p}
+.param clock_stop={clock_edge_time + (clock_pulses - 0.25)*clock_period}
+bclk clk_src 0 v=({dvdd/2})*(1 + tanh(4*sin(2*pi*(time - ({clock_crossing}))/({clock_period}))))*u(({clock_stop}) - time)
 rclk clk_src clk 50
+
+* TIME POINTS AT THE LOGIC'S OUTPUT EDGES
+* The logic's outputs change on three rising edges of each loop period:
+* strobe rises entering count 31, the period's decisions come entering count
+* 0, and range B's gates close entering count 1. This source's corners put a
+* time point 10 ps after each of them, where the clock stands 7 mV above
+* mid-rail, so the logic sees those edges on time and its outputs move 1.1 ns
+* after them. The other edges only advance the count, and the logic sees
+* each at the first time point after it, at most one 10 ns step late.
+.param output_edge_phase={first_valid_edge - 1 - 32*floor((first_valid_edge - 1)/32)}
+vlogic_edges logic_edges 0 pulse 0 1 {clock_edge_time + output_edge_phase*clock_period}
++ {clock_period} {loop_period - 2*clock_period} {clock_period} {loop_period}
+
+* A time point at the last rising edge, for the benches that stop the clock
+* and read at which count it stopped.
+vclock_last clock_last 0 pwl 0 0 {clock_edge_time + (clock_pulses - 1)*clock_period} 0
++ {clock_edge_time + (clock_pulses - 1)*clock_period + 1n} 1
+
+* LOGIC INPUTS
 vrst_n rst_n_src 0 pwl 0 0 {release_time} 0 {release_time + 1n} {dvdd}
 rrst_n rst_n_src rst_n 1k
 vrange_b range_b_src 0 pwl 0 {range_level*dvdd} {range_switch_1} {range_level*dvdd}

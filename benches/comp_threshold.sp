@@ -44,9 +44,13 @@ cw_comp comp 0 10f
 * latch resolve a small input with either sign.
 .option method=gear maxord=2 trtol=1
 
+* The strobe's corners set the steps through each decision. Between strobes
+* int_out - we moves 6 uV in a 20 ns step, and a 2 ns cap on the step
+* moved the threshold of one mismatch sample at tt by 6 uV and took 2.4
+* times as long.
 .control
 save v(we) v(int_out) v(comp) v(dvdd)
-tran 0.5n 109u 0 2n
+tran 0.5n 109u 0 20n
 
 * RESET LEVEL
 meas tran reset_out avg v(int_out) from=2u to=2.9u

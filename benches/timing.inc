@@ -4,10 +4,9 @@
 * bit_valid comes at clock edge first_valid_edge (counted from zero), one
 * period after the hold ends. The edge count was read from a zero_b run.
 .param clock_period=31.25n clock_delay=5n loop_period=1u
-* The clock's edges are 5 ns (4 ns from 10 to 90 %), as from a CMOS clock
-* source. The simulator takes about four time points after each corner of the
-* pulse; with 1 ns edges the steps restart ten times smaller and a clock
-* period took 24 points instead of 18.
+* Rising clock edge k stands at clock_delay + clock_edge + k*clock_period,
+* where an earlier clock pulse with 5 ns edges reached its top
+* (benches/channel_setup.inc).
 .param clock_edge=5n
 .param vdda_ramp=0 dvdd_start=0.5u release_time=2u hold_periods=64
 .param first_valid_edge={ceil((release_time - clock_delay - clock_edge)/clock_period) + 2 + 32*(hold_periods + 1) - 1}

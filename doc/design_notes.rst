@@ -678,6 +678,66 @@ same run took 10 % more or less CPU time as the machine's load changed.
   58.9 minutes and 367 CPU-minutes, ``loop_pos250`` taking 23.7 minutes
   from deck to log. The CI budget is missed on this machine (pending
   ``ci_time``) until the loop runs are cheaper (pending ``loop_run_time``).
+- **CI failed on the project's CI machine.** The project's CI run of
+  commit 0276a48 ended after 6041 s with the channel's spec check failed.
+  The part of its output on record lists only notes and the verdict, so it
+  does not name the row; the run is not repeated here. It ended about 90
+  minutes after the channel's runs began, which is when the model bench's
+  doubled 45-minute time-out ends a run that outlives it, so a slow machine
+  is the likely cause. The fix taken is a cheaper run (the next entries).
+- **Clock without corners.** Most of a channel run's time points were the
+  clock's: ngspice restarts its step after each corner of a pulse source, so
+  a clock period with no strobe took 18 points and the 64-period hold 576 a
+  microsecond, for a clock that reaches no analog node, only the bridge into
+  the conversion control. The bench clock is now
+  dvdd/2*(1 + tanh(4*sin(...))) through the same 50 ohm, with 2.7 ns edges
+  (10 to 90 %) and no corner, and a source on a node of its own puts a
+  time point 10 ps after each of the three rising edges of a loop period on
+  which the logic's outputs change (``benches/channel_setup.inc``). There
+  the logic sees the edge on time; at the other edges it sees it at the
+  next time point, at most one 10 ns step late, which moves only its count.
+  The clock bridge now switches at mid-rail. On a hand rerun of the
+  ``loop_pos250`` run folder at tt stopped 24 periods after the first
+  ``bit_valid``, the pulse took 57,366 points and 314 CPU-seconds and the
+  new clock 15,096 and 103, with the same 24 bits and ``we`` and
+  ``int_out`` within 0.1 mV of the pulse run throughout. In ``signoff sim``
+  at tt (commit of this entry, extracted blocks, up to four runs side by
+  side) ``loop_pos250`` took 88,537 points and 10.5 CPU-minutes against
+  237,539 and 15.6 alone, with 181 ones, -0.25703 %FS and a 3.7666 mV kick
+  (3.7628 before); ``gain_b`` read -1.4742 % (-1.4780 before) in 3.2
+  CPU-minutes, ``zero_b`` 7.9401 pA (7.8993) in 4.9, ``overload_b``
+  3.9667 mV (3.9613) in 2.7, ``start_b`` 31 ones in 4.2 and ``range_aba``
+  0.9 counts and no wrong period, as before. A counted loop period still
+  takes about 310 points, 240 of them in the strobe's period and the two
+  after it, where the comparator decides and the gates and ``bit_valid``
+  switch; the hold now takes 109 a microsecond.
+- **Clock edge 20 ps late.** The first run of that clock read -0.947 % in
+  ``gain_b`` and 14.0 pA in ``zero_b``. ngspice put the braced parameter
+  into the clock's expression as bare text, so ``time - {clock_edge_time -
+  10p}`` became ``time - 10n - 10p`` and the clock crossed mid-rail 10 ps
+  after the added time point instead of before it. The logic then saw each
+  of those edges at the point after, 0.1 to 0.3 ns late by a different
+  amount at each edge, and range B's windows came out 0.15 to 0.19 ns long
+  (gate drives in a hand rerun of ``gain_b`` at tt, stopped four periods
+  after the first ``bit_valid``). The crossing time is now its own
+  parameter and every braced term is in parentheses. In the same rerun both
+  copies' gate drives then switched at the times they switch with the pulse
+  clock, within 0.001 ps, each window 31.25 ns.
+- **Clock in the event domain, tried again.** A digital clock (a NAND fed
+  back through half a period) took 14,385 points on the 24-period rerun
+  above, but Icarus reported time reversal ten times: d_cosim runs the logic
+  to the end of each analog step, and when an output edge falls inside a
+  long step the step is cut back after the logic has passed it. The clock
+  also stops being a real clock through a real source impedance, so it
+  stays analog (design review R29).
+- **Threshold bench's step cap.** ``comp_threshold`` capped its step at
+  2 ns over 109 us. The strobe's corners set the steps through each
+  decision, and between strobes ``int_out - we`` moves 6 uV in 20 ns, so
+  the cap is now 20 ns. One mismatch sample at tt read a threshold of
+  0.553 mV against 0.559 mV in 20.7 CPU-seconds against 48.9; the row over
+  30 samples at tt (``signoff sim``) read -2.295 to +2.272 mV against
+  -2.351 to +2.314 mV, within the 0.3 mV that one strobe moves the sweep,
+  in 8.3 CPU-minutes against 21.0.
 
 - **Range B gain on the extracted core.** ``gain_b`` read each window's
   charge 5.0 to 6.3 % below 600 nA times one clock on the extracted core, and

@@ -316,6 +316,10 @@ are not built yet and stand in ``signoff/pending``.
        comparator is not strobed during the hold, whose strobes took a
        quarter of its time points, and signoff runs seven simulations at
        once, since a run took 1.69 times its CPU time alone with eight.
+       The bench clock now has smooth 2.7 ns edges through 50 ohm and no
+       corners, with a time point just after each edge on which the
+       logic's outputs change: ``loop_pos250`` at tt took 88,537 points
+       against 237,539, with the same figures.
      - CPU-minutes by bench in the design notes; the clean-clone CI run of
        commits 1fbaf0e (26.0 minutes, 159 CPU-minutes) and 2db46ce (28.7,
        172); pending ``loop_run_time`` (7.7 to 8.8 CPU-minutes a loop run)
