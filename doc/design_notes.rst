@@ -701,7 +701,7 @@ same run took 10 % more or less CPU time as the machine's load changed.
   ``bit_valid``, the pulse took 57,366 points and 314 CPU-seconds and the
   new clock 15,096 and 103, with the same 24 bits and ``we`` and
   ``int_out`` within 0.1 mV of the pulse run throughout. In ``signoff sim``
-  at tt (commit of this entry, extracted blocks, up to four runs side by
+  at tt (commit 56b3035, extracted blocks, up to four runs side by
   side) ``loop_pos250`` took 88,537 points and 10.5 CPU-minutes against
   237,539 and 15.6 alone, with 181 ones, -0.25703 %FS and a 3.7666 mV kick
   (3.7628 before); ``gain_b`` read -1.4742 % (-1.4780 before) in 3.2
@@ -738,6 +738,82 @@ same run took 10 % more or less CPU time as the machine's load changed.
   30 samples at tt (``signoff sim``) read -2.295 to +2.272 mV against
   -2.351 to +2.314 mV, within the 0.3 mV that one strobe moves the sweep,
   in 8.3 CPU-minutes against 21.0.
+- **CPU time by bench, commit 56b3035.** The clean-clone CI run of the
+  commit that brought the clock without corners took 39.5 minutes on 8 cores
+  and 230 CPU-minutes (13,627 s user and 151 s system) on the slower
+  machine, against 61.0 and 373 for the run of commit 0276a48 on the same
+  machine, with every figure met as before and the datasheet's figures
+  moved only in their last digits (the zero-input error at ss_cold from
+  -0.71 to -0.27 pA, the threshold row above). Each run's time from its
+  deck to its log, seven simulations at once; the model bench counts its
+  own ngspice jobs (1.3 CPU-minutes of block runs and 25.5 to 26.0 of its
+  two loop runs at each corner, 27.6 minutes from start to end at tt, the
+  longest run in CI).
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Bench
+       - Runs
+       - CPU-minutes (0276a48)
+       - CPU-minutes (56b3035)
+     * - ``model``
+       - 3 with loops, 1 without
+       - 120.9
+       - 83.9
+     * - ``overload_b_source``
+       - 6
+       - 37.8
+       - 18.9
+     * - ``zero_b``
+       - 3
+       - 22.9
+       - 18.7
+     * - ``start_b``
+       - 3
+       - 29.0
+       - 15.7
+     * - ``loop_pos250``
+       - 1
+       - 17.3
+       - 13.6
+     * - ``range_aba``
+       - 1
+       - 22.2
+       - 13.1
+     * - ``gain_b``
+       - 3
+       - 14.8
+       - 11.8
+     * - ``startup_cell``
+       - 6
+       - 36.0
+       - 11.5
+     * - ``overload_b``
+       - 3
+       - 16.1
+       - 8.9
+     * - ``comp_threshold``
+       - 30
+       - 21.0
+       - 8.5
+     * - ``dvdd_late``
+       - 3
+       - 15.1
+       - 5.6
+     * - ``power``
+       - 1
+       - 4.2
+       - 2.9
+     * - the other benches, together
+       - 137
+       - 5.6
+       - 5.2
+     * - the channel's runs in all
+       -
+       - 362.9
+       - 218.3
+
 
 - **Range B gain on the extracted core.** ``gain_b`` read each window's
   charge 5.0 to 6.3 % below 600 nA times one clock on the extracted core, and

@@ -35,7 +35,7 @@ The conversion control and its testbench are in `rtl/` and `tb/`. The benches ar
 
 ## Results
 
-The figures come from the clean-clone CI run (`.ci/run`) of commit 3b0ffc3, at the corners tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, 0 C) and ff_hot (ff, 3.6 V, 70 C). The core, the control amplifier and the bias are drawn, and every bench that places one of them simulates its extraction with capacitance, without its shorted dummies (`make simulated`); the kit's logic cells at the boundary are their SPICE netlists, and the benches of the core's parts (integrator, comparator, gated reference, level shifter) simulate those parts' schematics. The model's rows come from the errors-and-noise model with its parameters from block runs on the extracted blocks at the same corner, and the logic's from the routed netlist. The datasheet (`doc/datasheet.rst`) gives the same run's figures as min, typical and max. Mismatch rows use 30 fixed-seed samples at tt.
+The figures come from the clean-clone CI run (`.ci/run`) of commit 56b3035, at the corners tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, 0 C) and ff_hot (ff, 3.6 V, 70 C). The core, the control amplifier and the bias are drawn, and every bench that places one of them simulates its extraction with capacitance, without its shorted dummies (`make simulated`); the kit's logic cells at the boundary are their SPICE netlists, and the benches of the core's parts (integrator, comparator, gated reference, level shifter) simulate those parts' schematics. The model's rows come from the errors-and-noise model with its parameters from block runs on the extracted blocks at the same corner, and the logic's from the routed netlist. The datasheet (`doc/datasheet.rst`) gives the same run's figures as min, typical and max. Mismatch rows use 30 fixed-seed samples at tt.
 
 | Row | Limit | Result (worst) | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -52,14 +52,14 @@ The figures come from the clean-clone CI run (`.ci/run`) of commit 3b0ffc3, at t
 | Bias start-up after the supply ramp | ≤ 20 us | 0.38 us | ss_cold | extracted bias | met |
 | Analog power at 3.3 V | ≤ 200 uW | 125 uW | tt | extracted blocks | met |
 | Logic testbench failures | 0 | 0 | | RTL | met |
-| Range B gain error before trim (stretch) | ±3 % | −1.74 % | ss_cold | extracted blocks | met at all corners |
+| Range B gain error before trim (stretch) | ±3 % | −1.73 % | ss_cold | extracted blocks | met at all corners |
 | Largest excursion of `we` from its period mean at ±400 nA (project rows) | ≤ 5 mV | 4.02 mV | ss_cold | extracted blocks | met |
-| Range B overload, `we` held, cell alone and with +300, −300, +500 nA (project rows) | ≤ 10 mV | 4.4 and 5.5 mV | ff_hot | extracted blocks | met |
+| Range B overload, `we` held, cell alone and with +300, −300, +500 nA (project rows) | ≤ 10 mV | 4.5 and 5.5 mV | ff_hot | extracted blocks | met |
 | First 64 bits at zero input, range B (project row) | 32 ± 2 ones | 31 | | extracted blocks | met at all corners |
 | Range A to B to A at 6 nA: count error, faulty periods (project rows) | ≤ 2, 0 | 0.9, 0 | tt | extracted blocks | met |
 | dvdd 100 us late: no copy gated, copies dumped, `we` held (project rows) | 0, 0, ≤ 10 mV | 0, 0, 0.38 mV | tt | extracted blocks | met |
-| Double layer at the first `bit_valid` after power-up (project row) | ±1 mV | +0.046 mV | ss_cold | extracted blocks | met |
-| Comparator threshold against the reset level, mean ±3 sigma (project row) | ±3.75 mV | −2.35 to +2.31 mV | tt | schematic | met |
+| Double layer at the first `bit_valid` after power-up (project row) | ±1 mV | +0.047 mV | ss_cold | extracted blocks | met |
+| Comparator threshold against the reset level, mean ±3 sigma (project row) | ±3.75 mV | −2.29 to +2.27 mV | tt | schematic | met |
 | Cell potential against `vredox`, mean ±3 sigma (project row) | ±20 mV | −9.9 to +11.0 mV | tt | extracted blocks | met |
 | Source against sink copy, mean ±3 sigma (project row) | ±1.5 % | −0.98 to +1.05 % | tt | schematic | met |
 | Source against sink copy through the core, nominal (core row, `signoff/core.toml`) | ±0.7 % | −0.024 % | ss_cold | extracted core | met |
@@ -75,11 +75,11 @@ The figures come from the clean-clone CI run (`.ci/run`) of commit 3b0ffc3, at t
 | Logic testbench failures on the routed netlist with the kit's cell models (project row) | 0 | 0 | | routed | met |
 | Logic power, OpenSTA on the power run's own activity, plus the kit drivers on dvdd (stretch) | reported | 73.0 uW | tt | routed, extracted blocks | reported |
 
-Every other project row in `signoff/channel.toml` is met in that run, and the six planted faults were each caught: the strobe one clock early in the logic, a segment left out of the reference stack (the model's own error), the gated reference's NMOS cascodes drawn at half width and a segment left out of the sink copy's stack (the core's LVS and copy row), a metal column left out of the control amplifier's mirror net, and the `vdump` follower's input gates drawn on each other's tracks (each block's LVS). The crossings that no corner covers are recorded in `doc/crossings.rst`, every row met there with the mismatch rows at 30 samples, on the drawn control amplifier and bias (`make crossings` at commit 3b0ffc3, with changes to documents, the pending list and the Makefile's layout and records targets that were not yet committed).
+Every other project row in `signoff/channel.toml` is met in that run, and the six planted faults were each caught: the strobe one clock early in the logic, a segment left out of the reference stack (the model's own error), the gated reference's NMOS cascodes drawn at half width and a segment left out of the sink copy's stack (the core's LVS and copy row), a metal column left out of the control amplifier's mirror net, and the `vdump` follower's input gates drawn on each other's tracks (each block's LVS). The crossings that no corner covers are recorded in `doc/crossings.rst`, every row met there with the mismatch rows at 30 samples, on the drawn control amplifier and bias (`make crossings` at commit 3b0ffc3, with changes to documents, the pending list and the Makefile's layout and records targets that were not yet committed); they were not run again after commit 56b3035 changed the bench clock and the threshold bench's step.
 
 Overload still comes from a run counter, which trips below full scale: a first-order loop at a duty p of ones makes runs of about p/(1 − p) equal bits, so 32 in range A trip above ±562 nA and 12 in range B above +15.45 and −15.375 nA (the model's records, from the parameters of that CI run's block runs at tt). Those are the DC input ranges that the channel converts today; the window on the integrator output that replaces the counter is not built yet (pending `overload_window`).
 
-That `.ci/run` took 31.4 minutes on 8 cores and 168 CPU-minutes with six simulations at once. With seven, the clean-clone CI run of commit 1fbaf0e gave the same figures in 26.0 minutes and 159 CPU-minutes, within the 30 minutes and 200 CPU-minutes that CI is held to, and that of commit 2db46ce, the last to change a source, the same figures in 28.7 minutes and 172 CPU-minutes; the first clean-clone run of this drawing, with eight workers and the model's loops side by side, took 32.1 minutes and 225 CPU-minutes. One 256-cycle loop run took 7.7 to 8.1 CPU-minutes in the run of 1fbaf0e and 8.8 in that of 2db46ce, against the 5 asked (pending `loop_run_time`). On the slower machine of the clean-clone CI run of commit 3fce9a7, which changed a datasheet sentence alone, the same runs took 1.7 to 3.4 times as long, and that run failed when `loop_pos250` reached its 20-minute time-out, after 58.7 minutes and 371 CPU-minutes; with the time-outs doubled (`patience = 2` in `signoff/channel.toml`) the run of commit 94e33b4 gave the same figures in 58.9 minutes and 367 CPU-minutes, so the CI budget is missed on that machine (pending `ci_time`). CPU-minutes by bench and the attempts made are in `doc/design_notes.rst`.
+The clean-clone CI run of commit 3b0ffc3 took 31.4 minutes on 8 cores and 168 CPU-minutes with six simulations at once. With seven, the clean-clone CI run of commit 1fbaf0e gave the same figures in 26.0 minutes and 159 CPU-minutes, within the 30 minutes and 200 CPU-minutes that CI is held to, and that of commit 2db46ce, the last to change a source, the same figures in 28.7 minutes and 172 CPU-minutes; the first clean-clone run of this drawing, with eight workers and the model's loops side by side, took 32.1 minutes and 225 CPU-minutes. One 256-cycle loop run took 7.7 to 8.1 CPU-minutes in the run of 1fbaf0e and 8.8 in that of 2db46ce, against the 5 asked (pending `loop_run_time`). On the slower machine of the clean-clone CI run of commit 3fce9a7, which changed a datasheet sentence alone, the same runs took 1.7 to 3.4 times as long, and that run failed when `loop_pos250` reached its 20-minute time-out, after 58.7 minutes and 371 CPU-minutes; with the time-outs doubled (`patience = 2` in `signoff/channel.toml`) the run of commit 94e33b4 gave the same figures in 58.9 minutes and 367 CPU-minutes, so the CI budget is missed on that machine (pending `ci_time`). The project's own CI run of commit 0276a48 then failed its channel spec check after 6041 s; the part of its output on record does not name the row. Commit 56b3035 gave the benches a clock without corners, with a time point at each edge that moves the logic's outputs, and its clean-clone CI run on that slower machine took 39.5 minutes and 230 CPU-minutes, with the figures of the table above, a 256-cycle loop run 12.8 to 13.6 CPU-minutes with seven simulations at once, still over the 30 minutes, the 200 CPU-minutes and the 5 CPU-minutes a loop run (pending `ci_time` and `loop_run_time`). CPU-minutes by bench and the attempts made are in `doc/design_notes.rst`.
 
 ## Pins
 
