@@ -4,8 +4,7 @@
 * bit_valid comes at clock edge first_valid_edge (counted from zero), one
 * period after the hold ends. The edge count was read from a zero_b run.
 .param clock_period=31.25n clock_delay=5n loop_period=1u
-* Rising clock edge k stands at clock_delay + clock_edge + k*clock_period,
-* where an earlier clock pulse with 5 ns edges reached its top
+* Rising clock edge k stands at clock_delay + clock_edge + k*clock_period
 * (benches/channel_setup.inc).
 .param clock_edge=5n
 .param vdda_ramp=0 dvdd_start=0.5u release_time=2u hold_periods=64

@@ -16,14 +16,12 @@ xbuf_comp comp vss vss dvdd dvdd comp_buf sky130_fd_sc_hd__buf_2
 * edge is seen at the first point after it. The benches put a point just
 * after each clock edge on which the logic's outputs change
 * (benches/channel_setup.inc); the other edges only advance the count.
-aadc_clk [clk] [dclk] adc_clock
-aadc_in [rst_n range_b alt_test comp_buf] [drst_n drange_b dalt_test dcomp] adc_logic
+aadc_in [clk rst_n range_b alt_test comp_buf] [dclk drst_n drange_b dalt_test dcomp] adc_logic
 adut [dclk drst_n drange_b dalt_test dcomp] [dgate_src dgate_snk dstrobe dint_rst dbit_out dbit_valid doverload] conv_ctrl_rtl
 adac_out [dgate_src dgate_snk dstrobe dbit_out dbit_valid doverload]
 + [gate_src_raw gate_snk_raw strobe_raw bit_out bit_valid overload] dac_logic
 adac_reset [dint_rst] [int_rst_raw] dac_reset
 .model adc_logic adc_bridge in_low={dvdd/2} in_high={dvdd/2} rise_delay=0.1n fall_delay=0.1n
-.model adc_clock adc_bridge in_low={dvdd/2} in_high={dvdd/2} rise_delay=0.1n fall_delay=0.1n
 * An unknown output reads as dumped copies and a held reset, so the operating
 * point is taken with the integrator in reset.
 .model dac_logic dac_bridge out_low=0 out_high={dvdd} out_undef=0 t_rise=0.2n t_fall=0.2n

@@ -319,7 +319,8 @@ are not built yet and stand in ``signoff/pending``.
        The bench clock now has smooth 2.7 ns edges through 50 ohm and no
        corners, with a time point just after each edge on which the
        logic's outputs change: ``loop_pos250`` at tt took 88,537 points
-       against 237,539, with the same figures.
+       against 237,539, with the same figures (clean-clone CI runs of
+       commits 56b3035 and 0276a48).
      - CPU-minutes by bench in the design notes; the clean-clone CI run of
        commits 1fbaf0e (26.0 minutes, 159 CPU-minutes) and 2db46ce (28.7,
        172); pending ``loop_run_time`` (7.7 to 8.8 CPU-minutes a loop run)
