@@ -79,7 +79,7 @@ Every other project row in `signoff/channel.toml` is met in that run, and the si
 
 Overload still comes from a run counter, which trips below full scale: a first-order loop at a duty p of ones makes runs of about p/(1 − p) equal bits, so 32 in range A trip above ±562 nA and 12 in range B above +15.45 and −15.375 nA (the model's records, from the parameters of that CI run's block runs at tt). Those are the DC input ranges that the channel converts today; the window on the integrator output that replaces the counter is not built yet (pending `overload_window`).
 
-The clean-clone CI run of commit 3b0ffc3 took 31.4 minutes on 8 cores and 168 CPU-minutes with six simulations at once. With seven, the clean-clone CI run of commit 1fbaf0e gave the same figures in 26.0 minutes and 159 CPU-minutes, within the 30 minutes and 200 CPU-minutes that CI is held to, and that of commit 2db46ce the same figures in 28.7 minutes and 172 CPU-minutes; the first clean-clone run of this drawing, with eight workers and the model's loops side by side, took 32.1 minutes and 225 CPU-minutes. One 256-cycle loop run took 7.7 to 8.1 CPU-minutes in the run of 1fbaf0e and 8.8 in that of 2db46ce, against the 5 asked (pending `loop_run_time`). On the slower machine of the clean-clone CI run of commit 3fce9a7, which changed a datasheet sentence alone, the same runs took 1.7 to 3.4 times as long, and that run failed when `loop_pos250` reached its 20-minute time-out, after 58.7 minutes and 371 CPU-minutes; with the time-outs doubled (`patience = 2` in `signoff/channel.toml`) the run of commit 94e33b4 gave the same figures in 58.9 minutes and 367 CPU-minutes, so the CI budget is missed on that machine (pending `ci_time`). The project's own CI run of commit 0276a48 then failed its channel spec check after 6041 s; the part of its output on record does not name the row. Commit 56b3035 gave the benches a clock without corners, with a time point at each edge that moves the logic's outputs, and its clean-clone CI run on that slower machine took 39.5 minutes and 230 CPU-minutes, with the figures of the table above, a 256-cycle loop run 12.8 to 13.6 CPU-minutes with seven simulations at once, still over the 30 minutes, the 200 CPU-minutes and the 5 CPU-minutes a loop run (pending `ci_time` and `loop_run_time`). CPU-minutes by bench and the attempts made are in `doc/design_notes.rst`.
+The clean-clone CI run of commit 3b0ffc3 took 31.4 minutes on 8 cores and 168 CPU-minutes with six simulations at once. With seven, the clean-clone CI run of commit 1fbaf0e gave the same figures in 26.0 minutes and 159 CPU-minutes, within the 30 minutes and 200 CPU-minutes that CI is held to, and that of commit 2db46ce the same figures in 28.7 minutes and 172 CPU-minutes; the first clean-clone run of this drawing, with eight workers and the model's loops side by side, took 32.1 minutes and 225 CPU-minutes. One 256-cycle loop run took 7.7 to 8.1 CPU-minutes in the run of 1fbaf0e and 8.8 in that of 2db46ce, against the 5 asked (pending `loop_run_time`). On the slower machine of the clean-clone CI run of commit 3fce9a7, which changed a datasheet sentence alone, the same runs took 1.7 to 3.4 times as long, and that run failed when `loop_pos250` reached its 20-minute time-out, after 58.7 minutes and 371 CPU-minutes; with the time-outs doubled (`patience = 2` in `signoff/channel.toml`) the run of commit 94e33b4 gave the same figures in 58.9 minutes and 367 CPU-minutes, so the CI budget is missed on that machine (pending `ci_time`). The project's own CI run of commit 0276a48 then failed its channel spec check after 6041 s; the part of its output on record does not name the row. Commit 56b3035 gave the benches a clock without corners, with a time point at each edge that moves the logic's outputs, and its clean-clone CI run on that slower machine took 39.5 minutes and 230 CPU-minutes, with the figures of the table above, a 256-cycle loop run 12.8 to 13.6 CPU-minutes with seven simulations at once, and that of commit bef6450 the same figures in 40.2 minutes and 235 CPU-minutes, still over the 30 minutes, the 200 CPU-minutes and the 5 CPU-minutes a loop run (pending `ci_time` and `loop_run_time`). CPU-minutes by bench and the attempts made are in `doc/design_notes.rst`.
 
 ## Pins
 
